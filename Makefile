@@ -1,0 +1,30 @@
+# pinion-gain: simulation, tests and sign-off
+
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/pinion_gain.toml
+
+.PHONY: all sim unit test signoff crossings clean
+
+all: test
+
+# Whole IP at the typical corner: the function and bandwidth benches, figures printed
+sim:
+	$(SIGNOFF) sim $(MAIN) function --corner tt
+	$(SIGNOFF) sim $(MAIN) bandwidth --corner tt
+
+# Tests of the project's own measurements
+unit:
+	tclsh tests/run.tcl
+
+# Every configuration, whole; the last line of each run is its verdict
+signoff:
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config; \
+	done
+
+test: unit signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,153 @@
+#!/usr/bin/env tclsh
+# Figures of one bench run, from the tables its deck wrote in $SIGNOFF_DIR.
+# Usage: tclsh benches/figures.tcl BENCH [RUN_FOLDER]
+
+source [file join [file dirname [info script]] measure.tcl]
+
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        error "$name is not set"
+    }
+    return $::env($name)
+}
+
+proc table {name ncols} {
+    measure::read_table [file join $::folder $name] $ncols
+}
+
+proc figure {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# Supply current of pg_bias once started, by corner (uA): two 20 uA branches at tt, the two
+# cascode bias legs and the start-up pull-up, from the startup bench on the pg_bias design.
+# The start-up row fails when the settled current is more than 10% away from these.
+array set bias_design_ua {
+    tt      45.2
+    ss_cold 34.9
+    ff_hot  60.9
+}
+
+# The operating point that an ac or noise run starts from must have the bias on:
+# a self-biased block can solve at zero current, and the figures would be meaningless.
+proc check_operating_point {} {
+    set rows [table op.data 2]
+    set supply_ma [lindex $rows 0 1]
+    puts [format "operating point: supply %.4g mA" $supply_ma]
+    if {$supply_ma < 0.3} {
+        error "supply current $supply_ma mA at the operating point: the bias is off"
+    }
+}
+
+proc bench_gain {} {
+    check_operating_point
+    figure error_db [measure::gain_error_db [table gain.data 6] [environment SIGNOFF_CODE]]
+}
+
+proc bench_bandwidth {} {
+    check_operating_point
+    figure f3db_mhz [measure::f3db_mhz [table bandwidth.data 6]]
+}
+
+proc bench_loop {} {
+    check_operating_point
+    set points [measure::loop_gain [table loop_voltage.data 6] [table loop_current.data 3]]
+    lassign [measure::phase_margin $points] pm crossover
+    figure pm_deg $pm
+    puts [format "crossover: %.4g MHz" [expr {$crossover/1e6}]]
+}
+
+proc bench_thd {} {
+    check_operating_point
+    figure thd_dbc [measure::thd_dbc [table thd.data 2] 1e6 4]
+}
+
+proc bench_noise {} {
+    check_operating_point
+    figure en_nv [measure::noise_nv [table noise.data 2]]
+}
+
+proc bench_power {} {
+    set rows [table power.data 2]
+    set tend [lindex $rows end 0]
+    set current [measure::mean_between $rows [expr {$tend - 2e-6}] $tend]
+    figure power_mw [expr {abs($current)*[environment SIGNOFF_VDD]*1e3}]
+}
+
+# Two starts: from a supply ramp that ends at 10 us, and from the zero-current state released
+# at 15 us with the supply already up. Columns, each vector with its own time: bias supply
+# current, start-up device current, core branch current.
+proc bench_startup {} {
+    set corner [environment SIGNOFF_CORNER]
+    if {![info exists ::bias_design_ua($corner)]} {
+        error "no design current for corner $corner"
+    }
+    set design [expr {$::bias_design_ua($corner)*1e-6}]
+    foreach {name t_ref} {startup_ramp.data 10e-6 startup_zero.data 15e-6} {
+        set rows [table $name 6]
+        set supply {}
+        foreach row $rows {
+            lappend supply [list [lindex $row 0] [expr {abs([lindex $row 1])}]]
+        }
+        set tend [lindex $rows end 0]
+        set final [measure::mean_between $supply [expr {$tend - 1e-6}] $tend]
+        set core [expr {abs([lindex $rows end 5])}]
+        set residual [expr {$core > 0.0 ? abs([lindex $rows end 3])/$core : 1.0}]
+        puts [format "%s: final %.4g uA (design %.4g), start-up branch %.3g%% of a core branch" \
+            $name [expr {$final*1e6}] [expr {$design*1e6}] [expr {100.0*$residual}]]
+        if {abs($final - $design) > 0.1*$design || $residual > 0.01} {
+            figure settle_us 999
+        } else {
+            figure settle_us [expr {[lindex [measure::settle_time $supply $t_ref 0.05] 0]*1e6}]
+        }
+    }
+}
+
+# Headroom of the sources, sinks and input pair, and the switch resistances, at code 00.
+proc bench_op {} {
+    check_operating_point
+    set margins [measure::read_printed [file join $::folder margins.txt]]
+    foreach {name value} $margins {
+        puts [format "margin %s: %.0f mV" $name [expr {$value*1e3}]]
+    }
+    lassign [measure::extreme $margins smallest] name value
+    puts "smallest margin: $name"
+    figure margin_mv [expr {$value*1e3}]
+
+    array set switch [measure::read_printed [file join $::folder switches.txt]]
+    foreach name {unit_ohm mux_ohm shunt_a_ohm shunt_b_ohm} {
+        if {![info exists switch($name)]} {
+            error "switches.txt has no $name"
+        }
+    }
+    puts [format "unit resistor %.1f ohm, shunt switches %.1f and %.1f ohm" \
+        $switch(unit_ohm) $switch(shunt_a_ohm) $switch(shunt_b_ohm)]
+    figure mux_ohm $switch(mux_ohm)
+    set shares [list \
+        shunt_a [expr {100.0*$switch(shunt_a_ohm)/(3.0*$switch(unit_ohm))}] \
+        shunt_b [expr {100.0*$switch(shunt_b_ohm)/(5.0/3.0*$switch(unit_ohm))}]]
+    figure shunt_pct [lindex [measure::extreme $shares largest] 1]
+}
+
+proc bench_function {} {
+    set rows [table function.data 4]
+    set out [measure::columns $rows {0 1}]
+    set in [measure::columns $rows {2 3}]
+    set ratio [expr {[measure::tone_amplitude $out 1e5 2]/[measure::tone_amplitude $in 1e5 2]}]
+    figure gain_db [measure::db $ratio]
+}
+
+set bench [lindex $argv 0]
+if {[llength $argv] > 1} {
+    set folder [lindex $argv 1]
+} else {
+    set folder [environment SIGNOFF_DIR]
+}
+if {[info procs bench_$bench] eq ""} {
+    puts stderr "unknown bench '$bench'"
+    exit 2
+}
+if {[catch {bench_$bench} message]} {
+    puts stderr "figures $bench: $message"
+    exit 1
+}

@@ -1,0 +1,403 @@
+# Measurements on the tables that the benches write with ngspice's wrdata.
+# Every proc raises an error on a missing, short or garbled input; none returns a default.
+
+namespace eval measure {
+    namespace export *
+}
+
+# Table reading
+
+# One row of numbers a line, exactly ncols of them. wrdata pads with spaces.
+proc measure::read_table {path ncols} {
+    if {![file exists $path]} {
+        error "missing data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set rows {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $ncols} {
+            error "$path line $number: expected $ncols numbers, found [llength $fields]"
+        }
+        set row {}
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path line $number: not a number: $field"
+            }
+            lappend row [expr {double($field)}]
+        }
+        lappend rows $row
+    }
+    if {[llength $rows] == 0} {
+        error "$path holds no data"
+    }
+    return $rows
+}
+
+# Picks columns out of every row, for example {0 1 2} for the first complex vector.
+proc measure::columns {rows indices} {
+    set result {}
+    foreach row $rows {
+        set picked {}
+        foreach index $indices {
+            lappend picked [lindex $row $index]
+        }
+        lappend result $picked
+    }
+    return $result
+}
+
+# Complex numbers as {re im}
+
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set denominator [expr {$br*$br + $bi*$bi}]
+    if {$denominator == 0.0} {
+        error "division by a zero complex value"
+    }
+    list [expr {($ar*$br + $ai*$bi)/$denominator}] [expr {($ai*$br - $ar*$bi)/$denominator}]
+}
+
+proc measure::cadd {a b} {
+    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
+}
+
+proc measure::cabs {a} {
+    expr {hypot([lindex $a 0], [lindex $a 1])}
+}
+
+proc measure::cdeg {a} {
+    expr {atan2([lindex $a 1], [lindex $a 0])*180.0/acos(-1)}
+}
+
+proc measure::db {magnitude} {
+    if {$magnitude <= 0.0} {
+        error "no dB value for magnitude $magnitude"
+    }
+    expr {20.0*log10($magnitude)}
+}
+
+# Ratio of two ac vectors: rows of {f re_a im_a f re_b im_b}, as wrdata writes v(a) v(b).
+# Returns rows of {f {re im}}.
+proc measure::ac_ratio {rows} {
+    set result {}
+    foreach row $rows {
+        if {[llength $row] != 6} {
+            error "ac row needs six columns: $row"
+        }
+        lassign $row f ar ai f2 br bi
+        if {$f != $f2} {
+            error "ac row has two frequencies: $f and $f2"
+        }
+        lappend result [list $f [cdiv [list $ar $ai] [list $br $bi]]]
+    }
+    return $result
+}
+
+# Gain and bandwidth
+
+# Pin-to-pin gain at 100 kHz minus exactly 0, 6, 12 or 18 dB.
+proc measure::gain_error_db {rows code} {
+    if {$code ni {0 1 2 3}} {
+        error "gain code must be 0 to 3, not $code"
+    }
+    set found {}
+    foreach point [ac_ratio $rows] {
+        lassign $point f ratio
+        if {abs($f - 1e5) <= 1e-3} {
+            set found $ratio
+        }
+    }
+    if {$found eq ""} {
+        error "no point at 100 kHz"
+    }
+    expr {[db [cabs $found]] - 6.0*$code}
+}
+
+# -3 dB frequency below the gain of the first point, interpolated in log f.
+proc measure::f3db_mhz {rows} {
+    set points [ac_ratio $rows]
+    if {[llength $points] < 2} {
+        error "bandwidth needs a sweep"
+    }
+    set reference [db [cabs [lindex $points 0 1]]]
+    set previous {}
+    foreach point $points {
+        lassign $point f ratio
+        set level [expr {[db [cabs $ratio]] - $reference}]
+        if {$level <= -3.0} {
+            if {$previous eq ""} {
+                error "the sweep starts below -3 dB"
+            }
+            lassign $previous f0 level0
+            set share [expr {(-3.0 - $level0)/($level - $level0)}]
+            set logf [expr {log10($f0) + $share*(log10($f) - log10($f0))}]
+            return [expr {pow(10.0, $logf)/1e6}]
+        }
+        set previous [list $f $level]
+    }
+    error "the response never falls 3 dB within the sweep"
+}
+
+# Loop gain
+
+# Middlebrook's combination of the voltage and current return ratios.
+# tv and ti are complex {re im}: tv = -v(driver)/v(load), ti = i(into driver)/i(into load).
+proc measure::middlebrook {tv ti} {
+    set numerator [cadd [cmul $tv $ti] {-1.0 0.0}]
+    set denominator [cadd [cadd $tv $ti] {2.0 0.0}]
+    cdiv $numerator $denominator
+}
+
+# Loop gain from the two injection runs.
+# voltage_rows: {f re im f re im} of v(out) v(fb) with the voltage source between them;
+# current_rows: {f re im} of i(vinj) (current from fb into out) for 1 A injected into fb.
+# Returns rows of {f {re im}}.
+proc measure::loop_gain {voltage_rows current_rows} {
+    if {[llength $voltage_rows] != [llength $current_rows]} {
+        error "voltage and current runs differ in length"
+    }
+    set result {}
+    foreach vrow $voltage_rows irow $current_rows {
+        if {[llength $vrow] != 6 || [llength $irow] != 3} {
+            error "loop rows need six and three columns"
+        }
+        lassign $vrow f dre dim f2 lre lim
+        lassign $irow f3 xre xim
+        if {$f != $f2 || $f != $f3} {
+            error "loop rows at different frequencies: $f $f2 $f3"
+        }
+        set tv [cdiv [list [expr {-$dre}] [expr {-$dim}]] [list $lre $lim]]
+        set into_driver [list $xre $xim]
+        set into_load [list [expr {1.0 - $xre}] [expr {-$xim}]]
+        set ti [cdiv $into_driver $into_load]
+        lappend result [list $f [middlebrook $tv $ti]]
+    }
+    return $result
+}
+
+# Phase margin at the first fall of |T| through 1, with the phase unwrapped from the first point.
+# Returns {pm_deg crossover_hz}.
+proc measure::phase_margin {points} {
+    if {[llength $points] < 2} {
+        error "phase margin needs a sweep"
+    }
+    set first [lindex $points 0 1]
+    if {[cabs $first] <= 1.0} {
+        error "loop gain is below 1 at the first point"
+    }
+    # A negative-feedback loop starts between 0 and -90 degrees; one that starts between
+    # +90 and 180 degrees is a positive-feedback loop.
+    set start [cdeg $first]
+    if {$start > 30.0 || $start < -135.0} {
+        error "loop gain phase is [format %.1f $start] degrees at the first point: not negative feedback"
+    }
+    set unwrapped [cdeg $first]
+    set previous {}
+    foreach point $points {
+        lassign $point f t
+        set phase [cdeg $t]
+        if {$previous ne ""} {
+            set step [expr {$phase - [lindex $previous 2]}]
+            while {$step > 180.0} {set step [expr {$step - 360.0}]}
+            while {$step < -180.0} {set step [expr {$step + 360.0}]}
+            set unwrapped [expr {[lindex $previous 3] + $step}]
+        }
+        set level [db [cabs $t]]
+        if {$previous ne "" && $level <= 0.0} {
+            lassign $previous f0 level0 raw0 phase0
+            set share [expr {(0.0 - $level0)/($level - $level0)}]
+            set crossing [expr {pow(10.0, log10($f0) + $share*(log10($f) - log10($f0)))}]
+            set phase_at [expr {$phase0 + $share*($unwrapped - $phase0)}]
+            return [list [expr {180.0 + $phase_at}] $crossing]
+        }
+        set previous [list $f $level $phase $unwrapped]
+    }
+    error "loop gain never falls through 1 within the sweep"
+}
+
+# Transient records
+
+# Uniform resampling of {t v} rows by linear interpolation, from t0 to t1 in n steps (n points).
+proc measure::resample {rows t0 t1 n} {
+    set tfirst [lindex $rows 0 0]
+    set tlast [lindex $rows end 0]
+    if {$t0 < $tfirst - 1e-15 || $t1 > $tlast + 1e-15 || $t1 <= $t0} {
+        error "window $t0 to $t1 lies outside the record $tfirst to $tlast"
+    }
+    set samples {}
+    set index 0
+    set count [llength $rows]
+    set step [expr {($t1 - $t0)/$n}]
+    for {set k 0} {$k < $n} {incr k} {
+        set t [expr {$t0 + $k*$step}]
+        while {$index < $count - 2 && [lindex $rows [expr {$index + 1}] 0] < $t} {
+            incr index
+        }
+        lassign [lindex $rows $index] ta va
+        lassign [lindex $rows [expr {$index + 1}]] tb vb
+        if {$tb == $ta} {
+            lappend samples $vb
+        } else {
+            lappend samples [expr {$va + ($vb - $va)*($t - $ta)/($tb - $ta)}]
+        }
+    }
+    return $samples
+}
+
+# Complex amplitude of harmonic k over an integer number of periods of uniform samples.
+proc measure::harmonic {samples periods k} {
+    set n [llength $samples]
+    set omega [expr {2.0*acos(-1)*$k*$periods/$n}]
+    set re 0.0
+    set im 0.0
+    set i 0
+    foreach v $samples {
+        set re [expr {$re + $v*cos($omega*$i)}]
+        set im [expr {$im - $v*sin($omega*$i)}]
+        incr i
+    }
+    list [expr {2.0*$re/$n}] [expr {2.0*$im/$n}]
+}
+
+# THD of the last `periods` periods of {t v} rows at f0, harmonics 2 to last.
+proc measure::thd_dbc {rows f0 periods {last 9}} {
+    set t1 [lindex $rows end 0]
+    set t0 [expr {$t1 - $periods/$f0}]
+    set samples [resample $rows $t0 $t1 [expr {$periods*256*$last/8}]]
+    set fundamental [cabs [harmonic $samples $periods 1]]
+    if {$fundamental <= 0.0} {
+        error "no fundamental at $f0 Hz"
+    }
+    set power 0.0
+    for {set k 2} {$k <= $last} {incr k} {
+        set power [expr {$power + [cabs [harmonic $samples $periods $k]]**2}]
+    }
+    if {$power <= 0.0} {
+        error "harmonics sum to zero, which no simulation gives"
+    }
+    db [expr {sqrt($power)/$fundamental}]
+}
+
+# Amplitude of the tone at f0 over the last `periods` periods.
+proc measure::tone_amplitude {rows f0 periods} {
+    set t1 [lindex $rows end 0]
+    set t0 [expr {$t1 - $periods/$f0}]
+    cabs [harmonic [resample $rows $t0 $t1 [expr {$periods*512}]] $periods 1]
+}
+
+# Time average of {t v} rows between t0 and t1, trapezoidal on the simulator's own steps.
+proc measure::mean_between {rows t0 t1} {
+    set samples [resample $rows $t0 $t1 4096]
+    set sum 0.0
+    foreach v $samples {
+        set sum [expr {$sum + $v}]
+    }
+    expr {$sum/[llength $samples]}
+}
+
+# Start-up settling: the last time after t_ref that {t v} lies outside tol of its final value.
+# The final value is the mean over the last 5% of the record. Returns {seconds_after_t_ref final}.
+proc measure::settle_time {rows t_ref tol} {
+    set tend [lindex $rows end 0]
+    if {$tend <= $t_ref} {
+        error "record ends before the reference time"
+    }
+    set window_start [expr {$tend - 0.05*($tend - $t_ref)}]
+    set final [mean_between $rows $window_start $tend]
+    if {$final == 0.0} {
+        error "final value is zero"
+    }
+    set band [expr {abs($tol*$final)}]
+
+    # The last 5% of the record must be flat to a fifth of the band, or nothing has settled.
+    foreach row $rows {
+        if {[lindex $row 0] >= $window_start && abs([lindex $row 1] - $final) > $band/5.0} {
+            error "the record still moves at its end: not settled"
+        }
+    }
+    set last_out $t_ref
+    foreach row $rows {
+        lassign $row t v
+        if {$t >= $t_ref && abs($v - $final) > $band} {
+            set last_out $t
+        }
+    }
+    list [expr {$last_out - $t_ref}] $final
+}
+
+# Input noise density at 1 MHz in nV/rtHz from ngspice's inoise_spectrum, one point {f v}.
+proc measure::noise_nv {rows} {
+    if {[llength $rows] != 1 || abs([lindex $rows 0 0] - 1e6) > 1e-3} {
+        error "the noise table must hold the one point at 1 MHz"
+    }
+    set density [lindex $rows 0 1]
+    if {$density <= 0.0} {
+        error "noise density is not positive: $density"
+    }
+    expr {$density*1e9}
+}
+
+# The smallest or largest of named values: {name value ...} pairs in any order.
+# Returns {name value}.
+proc measure::extreme {pairs direction} {
+    if {[llength $pairs] == 0 || [llength $pairs] % 2} {
+        error "extreme needs name and value pairs"
+    }
+    if {$direction ni {smallest largest}} {
+        error "direction must be smallest or largest"
+    }
+    set sign [expr {$direction eq "smallest" ? 1.0 : -1.0}]
+    set best_name {}
+    set best_value {}
+    foreach {name value} $pairs {
+        if {![string is double -strict $value]} {
+            error "$name is not a number: $value"
+        }
+        if {$best_value eq "" || $sign*$value < $sign*$best_value} {
+            set best_name $name
+            set best_value $value
+        }
+    }
+    list $best_name $best_value
+}
+
+# Values that ngspice prints as "name = value", one a line, into {name value ...} pairs.
+proc measure::read_printed {path} {
+    if {![file exists $path]} {
+        error "missing data file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]} {
+            error "$path line $number: not a 'name = number' line: $line"
+        }
+        lappend pairs $name [expr {double($value)}]
+    }
+    if {[llength $pairs] == 0} {
+        error "$path holds no values"
+    }
+    return $pairs
+}

@@ -1,0 +1,47 @@
+* pg_output: class-AB output stage of the pinion-gain opamp
+.subckt pg_output vdd vss vbn vbp gp gn out
+
+* output pair
+* 10 times the upper stack diode, 285 uA at tt, 170 uA at ss_cold
+Xpout out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 nf=20
++ ad=18.85 as=20.735 pd=135.8 ps=149.38
+* 15 times the lower stack diode
+Xnout out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=23
++ ad=17.4 as=17.4 pd=126.96 ps=126.96
+
+* top source
+* 60 uA from the 0.5 uA/um vbp line
+Xtop gp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24
++ ad=17.4 as=18.85 pd=126.96 ps=137.54
+
+* floating class-AB pair
+* 1.5 times the lower stack diode, own well
+Xpf gn pb gp gp sky130_fd_pr__pfet_01v8_lvt w=45 l=1 nf=6
++ ad=6.525 as=8.7 pd=46.74 ps=62.32
+* 1.5 times the upper stack diode
+Xnf gp nb gn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6
++ ad=3.48 as=4.64 pd=25.74 ps=34.32
+
+* PMOS stack
+* Vsg 0.7 V at ss_cold
+Xp1 pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2
++ ad=2.175 as=4.35 pd=15.58 ps=31.16
+* own well tied to its source
+Xp2 pb pb pm pm sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4
++ ad=4.35 as=6.525 pd=31.16 ps=46.74
+* 20 uA from vbn, long L for tracking at ss_cold
+Xpsink pb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=4 nf=4
++ ad=6.09 as=9.135 pd=43.16 ps=64.74
+
+* NMOS stack
+* 20 uA from vbp
+Xnsrc nb vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8
++ ad=5.8 as=7.25 pd=42.32 ps=52.9
+* matches the floating NMOS
+Xn2 nb nb nm vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4
++ ad=2.32 as=3.48 pd=17.16 ps=25.74
+* matches the output NMOS
+Xn1 nm nm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2
++ ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+.ends pg_output
