@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/pinion_gain.toml
 
-.PHONY: all sim unit test signoff crossings clean
+.PHONY: all sim breakdown unit test signoff clean
 
 all: test
 
@@ -12,6 +12,13 @@ all: test
 sim:
 	$(SIGNOFF) sim $(MAIN) function --corner tt
 	$(SIGNOFF) sim $(MAIN) bandwidth --corner tt
+
+# Noise by block at 85 C and open-loop distortion, at tt and ss_cold, for the design notes
+breakdown:
+	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner tt --at temp=85
+	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner ss_cold --at temp=85
+	$(SIGNOFF) sim $(MAIN) openloop --corner tt
+	$(SIGNOFF) sim $(MAIN) openloop --corner ss_cold
 
 # Tests of the project's own measurements
 unit:

@@ -59,7 +59,10 @@ proc bench_loop {} {
 
 proc bench_thd {} {
     check_operating_point
-    figure thd_dbc [measure::thd_dbc [table thd.data 2] 1e6 4]
+    set rows [table thd.data 2]
+    lassign [measure::harmonic_levels $rows 1e6 4 3] second third
+    puts [format "harmonics: second %.1f dBc, third %.1f dBc" $second $third]
+    figure thd_dbc [measure::thd_dbc $rows 1e6 4]
 }
 
 proc bench_noise {} {
@@ -127,6 +130,52 @@ proc bench_op {} {
         shunt_a [expr {100.0*$switch(shunt_a_ohm)/(3.0*$switch(unit_ohm))}] \
         shunt_b [expr {100.0*$switch(shunt_b_ohm)/(5.0/3.0*$switch(unit_ohm))}]]
     figure shunt_pct [lindex [measure::extreme $shares largest] 1]
+}
+
+# Input noise by block at 1 MHz: each device's output noise over the gain from the source.
+proc bench_noise_breakdown {} {
+    check_operating_point
+    set totals {}
+    set output {}
+    set input {}
+    foreach {name value} [measure::read_printed [file join $::folder contributions.txt]] {
+        switch -regexp -matchvar match -- $name {
+            {^onoise_spectrum$} {set output $value}
+            {^inoise_spectrum$} {set input $value}
+            {^onoise\.m\.(.+)\.msky130_fd_pr__\w+$} {lappend totals [lindex $match 1] $value}
+            {^onoise_r\.(.+)\.(rbody|rhead)$} {lappend totals [lindex $match 1] $value}
+            {^onoise_(r[a-z0-9]+)$} {lappend totals bench.[lindex $match 1] $value}
+        }
+    }
+    if {$output eq "" || $input eq "" || [llength $totals] == 0} {
+        error "contributions.txt lacks the totals or the devices"
+    }
+    set gain [expr {$output/$input}]
+    set groups {
+        input_pair      *xinput.xinn
+        input_pair      *xinput.xinp
+        stage1_mirror   *xinput.xl?
+        stage1_tail     *xinput.*
+        stage2          *xsecond.*
+        output_stage    *xoutput.*
+        network_string  *xnetwork.xr*
+        network_switches *xnetwork.x*
+        bias            *xbias.*
+        bench_resistors bench.*
+    }
+    foreach {group rss} [measure::rss_by_group $totals $groups] {
+        figure ${group}_nv [expr {$rss/$gain*1e9}]
+    }
+    figure total_nv [expr {$input*1e9}]
+}
+
+proc bench_openloop {} {
+    check_operating_point
+    set rows [table thd.data 2]
+    lassign [measure::harmonic_levels $rows 1e6 4 3] second third
+    figure hd2_dbc $second
+    figure hd3_dbc $third
+    figure thd_dbc [measure::thd_dbc $rows 1e6 4]
 }
 
 proc bench_function {} {

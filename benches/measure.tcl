@@ -275,8 +275,8 @@ proc measure::harmonic {samples periods k} {
     list [expr {2.0*$re/$n}] [expr {2.0*$im/$n}]
 }
 
-# THD of the last `periods` periods of {t v} rows at f0, harmonics 2 to last.
-proc measure::thd_dbc {rows f0 periods {last 9}} {
+# Harmonics 2 to last of the last `periods` periods of {t v} rows at f0, in dBc.
+proc measure::harmonic_levels {rows f0 periods {last 9}} {
     set t1 [lindex $rows end 0]
     set t0 [expr {$t1 - $periods/$f0}]
     set samples [resample $rows $t0 $t1 [expr {$periods*256*$last/8}]]
@@ -284,14 +284,24 @@ proc measure::thd_dbc {rows f0 periods {last 9}} {
     if {$fundamental <= 0.0} {
         error "no fundamental at $f0 Hz"
     }
-    set power 0.0
+    set levels {}
     for {set k 2} {$k <= $last} {incr k} {
-        set power [expr {$power + [cabs [harmonic $samples $periods $k]]**2}]
+        set level [expr {[cabs [harmonic $samples $periods $k]]/$fundamental}]
+        if {$level <= 0.0} {
+            error "harmonic $k is exactly zero, which no simulation gives"
+        }
+        lappend levels [db $level]
     }
-    if {$power <= 0.0} {
-        error "harmonics sum to zero, which no simulation gives"
+    return $levels
+}
+
+# THD of the last `periods` periods of {t v} rows at f0, harmonics 2 to last.
+proc measure::thd_dbc {rows f0 periods {last 9}} {
+    set power 0.0
+    foreach level [harmonic_levels $rows $f0 $periods $last] {
+        set power [expr {$power + pow(10.0, $level/10.0)}]
     }
-    db [expr {sqrt($power)/$fundamental}]
+    expr {10.0*log10($power)}
 }
 
 # Amplitude of the tone at f0 over the last `periods` periods.
@@ -339,6 +349,36 @@ proc measure::settle_time {rows t_ref tol} {
         }
     }
     list [expr {$last_out - $t_ref}] $final
+}
+
+# Root-sum-square of noise densities by group. Each name goes to the first group whose
+# glob pattern matches it, else to "other". groups: {group pattern ...}.
+# Returns {group rss ...} in the order of the groups, "other" last, empty groups left out.
+proc measure::rss_by_group {pairs groups} {
+    if {[llength $pairs] % 2 || [llength $groups] % 2} {
+        error "rss_by_group needs name and value pairs"
+    }
+    array set power {}
+    foreach {name value} $pairs {
+        set target other
+        foreach {group pattern} $groups {
+            if {[string match $pattern $name]} {
+                set target $group
+                break
+            }
+        }
+        if {![info exists power($target)]} {
+            set power($target) 0.0
+        }
+        set power($target) [expr {$power($target) + $value*$value}]
+    }
+    set result {}
+    foreach group [concat [dict keys $groups] other] {
+        if {[info exists power($group)]} {
+            lappend result $group [expr {sqrt($power($group))}]
+        }
+    }
+    return $result
 }
 
 # Input noise density at 1 MHz in nV/rtHz from ngspice's inoise_spectrum, one point {f v}.

@@ -2,6 +2,10 @@ pinion-gain bias start-up, from a supply ramp and from the zero-current state
 
 .param zstart=0
 
+* Gear integration: the trapezoidal rule rings step to step on the sense current once the
+* clamps have opened.
+.option method=gear
+
 * Supply: a 10 us ramp, or already up when zstart = 1. pg_bias draws through Vsense alone.
 Vsupply vdd 0 pwl(0 {vdd*zstart} 10u {vdd})
 Vsense vdd bias_vdd dc 0

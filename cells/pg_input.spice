@@ -2,16 +2,17 @@
 .subckt pg_input vdd vss vbn inp inn o1
 
 * tail bias, copied from vbn
-* 5 uA from the 1 uA/um vbn line
-Xref pd vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=10.5 l=4 nf=1
-+ ad=3.045 as=3.045 pd=21.58 ps=21.58
-* L = 2 um keeps the copy below within 3%
+* 5.5 uA at tt. L = 4 um keeps 86% of it at ss_cold, against 71% at
+* L = 1 um, which holds GBW there
+Xref pd vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=4 nf=1
++ ad=3.19 as=3.19 pd=22.58 ps=22.58
+* L = 2 um for an accurate copy at unequal Vds
 Xrefd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 * copy of the diode above
 Xrefm td pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail diode, Vdsat under 0.1 V at ss_cold
+* tail diode, Vdsat 0.07 V at ss_cold
 Xtaild td td vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -21,7 +22,7 @@ Xtail tail td vss vss sky130_fd_pr__nfet_01v8_lvt w=590 l=2 nf=59
 + ad=87 as=87 pd=617.4 ps=617.4
 
 * input pair
-* weak inversion at 165 uA, gm1 3.8 mS at tt
+* gm/Id 23 at 165 uA (weak inversion), gm1 3.8 mS at tt
 Xinn d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=560 l=0.5 nf=112
 + ad=81.2 as=82.65 pd=592.48 ps=603.06
 * matches the device above

@@ -2,10 +2,10 @@
 .subckt pg_output vdd vss vbn vbp gp gn out
 
 * output pair
-* 10 times the upper stack diode, 285 uA at tt, 170 uA at ss_cold
-Xpout out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=130 l=0.5 nf=20
-+ ad=18.85 as=20.735 pd=135.8 ps=149.38
-* 15 times the lower stack diode
+* 9 times the upper stack diode, 265 uA at tt and 173 uA at ss_cold
+Xpout out gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=135 l=0.5 nf=20
++ ad=19.575 as=21.5325 pd=140.8 ps=154.88
+* 14 times the lower stack diode, balances the two loops
 Xnout out gn vss vss sky130_fd_pr__nfet_01v8_lvt w=115 l=0.5 nf=23
 + ad=17.4 as=17.4 pd=126.96 ps=126.96
 
@@ -15,21 +15,23 @@ Xtop gp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=1 nf=24
 + ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * floating class-AB pair
-* 1.5 times the lower stack diode, own well
-Xpf gn pb gp gp sky130_fd_pr__pfet_01v8_lvt w=45 l=1 nf=6
-+ ad=6.525 as=8.7 pd=46.74 ps=62.32
+* 1.5 times the lower stack diode, own well. L = 1 um because its Vds
+* falls to 0.3 V at ss_cold
+Xpf gn pb gp gp sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=6
++ ad=8.7 as=11.6 pd=61.74 ps=82.32
 * 1.5 times the upper stack diode
 Xnf gp nb gn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6
 + ad=3.48 as=4.64 pd=25.74 ps=34.32
 
 * PMOS stack
-* Vsg 0.7 V at ss_cold
+* matches the output PMOS
 Xp1 pm pm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=0.5 nf=2
 + ad=2.175 as=4.35 pd=15.58 ps=31.16
-* own well tied to its source
-Xp2 pb pb pm pm sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4
-+ ad=4.35 as=6.525 pd=31.16 ps=46.74
-* 20 uA from vbn, long L for tracking at ss_cold
+* matches the floating PMOS, own well tied to its source
+Xp2 pb pb pm pm sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4
++ ad=5.8 as=8.7 pd=41.16 ps=61.74
+* 20 uA at tt. L = 4 um holds 17 uA at ss_cold, which sets the
+* quiescent current there
 Xpsink pb vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=42 l=4 nf=4
 + ad=6.09 as=9.135 pd=43.16 ps=64.74
 

@@ -221,6 +221,8 @@ proc tone_rows {f0 amplitude harmonics {offset 0.9} {periods 6}} {
 
 near thd/two_harmonics {measure::thd_dbc [tone_rows 1e6 0.4 {2 0.01 3 0.005}] 1e6 4} [expr {20*log10(sqrt(0.01**2 + 0.005**2))}] 0.1
 near thd/third_only {measure::thd_dbc [tone_rows 1e6 0.4 {3 0.001}] 1e6 4} -60.0 0.2
+near thd/second_level {lindex [measure::harmonic_levels [tone_rows 1e6 0.4 {2 0.01 3 0.005}] 1e6 4 3] 0} -40.0 0.1
+near thd/third_level {lindex [measure::harmonic_levels [tone_rows 1e6 0.4 {2 0.01 3 0.005}] 1e6 4 3] 1} [expr {20*log10(0.005)}] 0.1
 fails thd/record_too_short {measure::thd_dbc [tone_rows 1e6 0.4 {3 0.001} 0.9 2] 1e6 4} "*outside the record*"
 
 # Tone amplitude ratio (function bench): 0.4 V out against 0.05 V in
@@ -256,6 +258,16 @@ equal extreme/largest_second {measure::extreme {b 8.1 a 9.5} largest} {a 9.5}
 equal extreme/negative {measure::extreme {a 0.1 b -0.2 c 0.0} smallest} {b -0.2}
 fails extreme/garbled {measure::extreme {a 0.1 b x} smallest} "*not a number*"
 fails extreme/odd_list {measure::extreme {a 0.1 b} largest} "*pairs*"
+
+# Noise grouping: 3 and 4 nV in one group make 5, first matching group wins, rest to other
+set grouped [measure::rss_by_group {a.pair1 3e-9 a.pair2 4e-9 b.load 1e-9 c.x 2e-9} {pair *pair* load *load pairs_again *pair*}]
+near rss/pair_group {expr {[dict get $grouped pair]*1e9}} 5.0 1e-9
+near rss/load_group {expr {[dict get $grouped load]*1e9}} 1.0 1e-9
+near rss/other_group {expr {[dict get $grouped other]*1e9}} 2.0 1e-9
+equal rss/first_match_wins {dict exists $grouped pairs_again} 0
+set grouped [measure::rss_by_group {b.load 1e-9 a.pair2 4e-9 c.x 2e-9 a.pair1 3e-9} {pair *pair* load *load}]
+near rss/pair_group_other_order {expr {[dict get $grouped pair]*1e9}} 5.0 1e-9
+fails rss/odd_list {measure::rss_by_group {a 1e-9 b} {pair *}} "*pairs*"
 
 # ngspice's printed values
 equal printed/two_values {measure::read_printed [file join $cases printed_good.txt]} {m_tail 0.112 m_pair -0.034}
