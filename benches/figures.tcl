@@ -115,6 +115,9 @@ proc bench_op {} {
     }
     lassign [measure::extreme $margins smallest] name value
     puts "smallest margin: $name"
+    foreach {branch current} [measure::read_printed [file join $::folder currents.txt]] {
+        puts [format "current %s: %.1f uA" [string map {_ua ""} $branch] $current]
+    }
     figure margin_mv [expr {$value*1e3}]
 
     array set switch [measure::read_printed [file join $::folder switches.txt]]

@@ -34,6 +34,14 @@ let out_pmos = abs(@m.xdut.xcore.xamp.xoutput.xpout.msky130_fd_pr__pfet_01v8_lvt
 let out_nmos = abs(@m.xdut.xcore.xamp.xoutput.xnout.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xcore.xamp.xoutput.xnout.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 print tail pair_inn pair_inp mirror_out second_cs second_sink top_source pstack_sink nstack_source out_pmos out_nmos > margins.txt
 
+* branch currents, for the record
+let tail_ua = abs(@m.xdut.xcore.xamp.xinput.xtail.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+let second_ua = abs(@m.xdut.xcore.xamp.xsecond.xcs.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let top_ua = abs(@m.xdut.xcore.xamp.xoutput.xtop.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let output_ua = abs(@m.xdut.xcore.xamp.xoutput.xpout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let reference_ua = abs(@m.xdut.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+print tail_ua second_ua top_ua output_ua reference_ua > currents.txt
+
 * switch resistance from the on-conductance; unit resistor from the string current
 let unit_ohm = (v(in) - v(xdut.xcore.xnetwork.t0))/((v(src) - v(in))/200)/7.5
 let mux_ohm = 1/(@m.xdut.xcore.xnetwork.xm0n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnetwork.xm0p.msky130_fd_pr__pfet_01v8_lvt[gds]) + 1/(@m.xdut.xcore.xnetwork.xm4n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnetwork.xm4p.msky130_fd_pr__pfet_01v8_lvt[gds])

@@ -330,6 +330,32 @@ equal figures/startup_branch_stays_on {figure_value $output settle_us} 999
 lassign [figures startup [startup_folder startup_nokit 45.2e-6 0.0] SIGNOFF_CORNER nokit] code output
 equal figures/startup_unknown_corner_fails {set code} 1
 
+# op figures: the smallest margin, the mux resistance and the larger shunt share, in both orders
+proc op_folder {name margins shunt_a shunt_b} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    write_rows [file join $folder op.data] {{0 0.81}}
+    set channel [open [file join $folder margins.txt] w]
+    foreach {device value} $margins {
+        puts $channel "$device = $value"
+    }
+    close $channel
+    set channel [open [file join $folder currents.txt] w]
+    puts $channel "tail_ua = 3.2e+02\nreference_ua = 2.0e+01"
+    close $channel
+    set channel [open [file join $folder switches.txt] w]
+    puts $channel "unit_ohm = 400\nmux_ohm = 120\nshunt_a_ohm = $shunt_a\nshunt_b_ohm = $shunt_b"
+    close $channel
+    return $folder
+}
+lassign [figures op [op_folder op_first {tail 0.087 pair 0.450 sink 0.300} 90 40]] code output
+near figures/op_margin_first_smallest {figure_value $output margin_mv} 87.0 1e-6
+near figures/op_mux {figure_value $output mux_ohm} 120.0 1e-6
+near figures/op_shunt_a_larger {figure_value $output shunt_pct} 7.5 1e-6
+lassign [figures op [op_folder op_last {pair 0.450 sink 0.300 tail 0.087} 30 40]] code output
+near figures/op_margin_last_smallest {figure_value $output margin_mv} 87.0 1e-6
+near figures/op_shunt_b_larger {figure_value $output shunt_pct} 6.0 1e-6
+
 set folder [file join $work empty]
 file mkdir $folder
 lassign [figures gain $folder SIGNOFF_CODE 3] code output
