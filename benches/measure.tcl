@@ -7,18 +7,21 @@ namespace eval measure {
 
 # Table reading
 
-# One row of numbers a line, exactly ncols of them. wrdata pads with spaces.
-proc measure::read_table {path ncols} {
+proc measure::read_text {path} {
     if {![file exists $path]} {
         error "missing data file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
 
+# One row of numbers a line, exactly ncols of them. wrdata pads with spaces.
+proc measure::read_table {path ncols} {
     set rows {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         incr number
         set line [string trim $line]
         if {$line eq ""} continue
@@ -419,15 +422,9 @@ proc measure::extreme {pairs direction} {
 
 # Values that ngspice prints as "name = value", one a line, into {name value ...} pairs.
 proc measure::read_printed {path} {
-    if {![file exists $path]} {
-        error "missing data file $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
     set pairs {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [read_text $path] \n] {
         incr number
         if {[string trim $line] eq ""} continue
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]

@@ -356,6 +356,19 @@ lassign [figures op [op_folder op_last {pair 0.450 sink 0.300 tail 0.087} 30 40]
 near figures/op_margin_last_smallest {figure_value $output margin_mv} 87.0 1e-6
 near figures/op_shunt_b_larger {figure_value $output shunt_pct} 6.0 1e-6
 
+# gain end to end, and refused when the operating point has the bias off
+proc gain_folder {name supply_ma} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    write_rows [file join $folder op.data] [list [list 0 $supply_ma]]
+    write_rows [file join $folder gain.data] [ac_rows {{1e5 -8 0}}]
+    return $folder
+}
+lassign [figures gain [gain_folder gain_on 0.81] SIGNOFF_CODE 3] code output
+near figures/gain_code3 {figure_value $output error_db} [expr {20*log10(8) - 18}] 1e-5
+lassign [figures gain [gain_folder gain_bias_off 0.002] SIGNOFF_CODE 3] code output
+equal figures/gain_bias_off_fails {set code} 1
+
 set folder [file join $work empty]
 file mkdir $folder
 lassign [figures gain $folder SIGNOFF_CODE 3] code output
