@@ -19,6 +19,8 @@ breakdown:
 	$(SIGNOFF) sim $(MAIN) noise_breakdown --corner ss_cold --at temp=85
 	$(SIGNOFF) sim $(MAIN) openloop --corner tt
 	$(SIGNOFF) sim $(MAIN) openloop --corner ss_cold
+	$(SIGNOFF) sim $(MAIN) openloop23 --corner tt
+	$(SIGNOFF) sim $(MAIN) openloop23 --corner ss_cold
 
 # Tests of the project's own measurements
 unit:

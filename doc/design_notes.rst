@@ -120,12 +120,25 @@ Distortion
 The thd bench at code 3, 1 MHz and 0.8 Vpp reads -83.8 dBc at tt (second harmonic -84.4,
 third -92.7), -78.5 dBc at ss_cold and -91.6 dBc at ff_hot.
 
-The openloop bench drives the whole opamp in open loop into the real load (2 pF and the
-network), with a 0.2 Hz servo setting the dc level. At 0.8 Vpp and 1 MHz it reads -46.1 dBc at
-tt (HD2 -49.5, HD3 -53.2) and -47.8 dBc at ss_cold (HD2 -51.1, HD3 -57.8), so the plan's
--42 dBc at ss_cold holds for the opamp as a whole. Note that this bench includes stage 1 and
-the outer Miller loop through Cm1, so it is not the plan's figure for stages 2 and 3 alone,
-which no committed bench measures. Closed-loop THD has 28 dB of margin at ss_cold.
+Two open-loop benches from ``make breakdown`` show where the distortion is made, each at
+0.8 Vpp and 1 MHz into the real load (2 pF and the network), with a 0.2 Hz servo setting the dc
+level:
+
+* openloop23 drives o1 from a stiff source, so it measures stages 2 and 3 alone, with Cm2
+  closing its local loop and Cm1 loading out. This is the plan's figure for review item 4.
+* openloop drives the opamp's input, so stage 1 and the outer Miller loop through Cm1 are
+  included.
+
+==========================  =======================  =======================
+THD (HD2, HD3) in dBc       tt                       ss_cold
+==========================  =======================  =======================
+Stages 2 and 3              -45.3 (-45.3, -69.5)     -42.6 (-42.7, -65.3)
+Whole opamp, open loop      -46.1 (-49.5, -53.2)     -47.8 (-51.1, -57.8)
+Closed loop, thd bench      -83.8 (-84.4, -92.7)     -78.5 (-79.3, -86.4)
+==========================  =======================  =======================
+
+Stages 2 and 3 meet the plan's -42 dBc at ss_cold with 0.6 dB to spare, and the distortion
+there is almost all second harmonic. Closed loop, the row has 28 dB of margin at ss_cold.
 
 Where the first cut departs from the plan
 -----------------------------------------
@@ -176,6 +189,10 @@ Each entry gives what failed, why, and what fixed it.
 * The op bench printed a margin of 20 V. A loop that printed the branch currents reused the
   variable that held the smallest margin. Fixed, and the tests now check the op figures with the
   smallest margin first and last.
+* The stages-2-and-3 bench first solved its operating point with o1 at -89 V. Its servo was an
+  unlimited gain of 100, which let Newton settle on a state with both stages off. The
+  operating-point check of the figures script refused the run. The servo is now limited to
+  0.4 V around vcm.
 * A deck that instanced pg_amp directly found no subcircuit. signoff supplies only the listed
   cells (pg_bias, pg_core), so a deck that uses a child of pg_core includes its files itself.
 

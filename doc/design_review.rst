@@ -45,7 +45,8 @@ list (``signoff/pending``).
      - serious
      - Open-loop distortion of stages 2 and 3 of -42 dBc or better at ss_cold; output
        quiescent current 250 uA at tt and 170 uA or more at ss_cold.
-     - ``thd`` bench at every corner; open-loop run in the design notes
+     - ``thd`` bench at every corner; ``openloop23`` bench (stages 2 and 3) in the design
+       notes
    * - 5
      - The NMC rule "pair at 4x crossover, Q < 0.7" ignores the feed-forward zeros through
        Cm1 and Cm2. Phase margin is 51.5 degrees at ff_hot, code 3.
