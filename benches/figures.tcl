@@ -57,12 +57,18 @@ proc bench_loop {} {
     puts [format "crossover: %.4g MHz" [expr {$crossover/1e6}]]
 }
 
-proc bench_thd {} {
+# THD of the last four periods at 1 MHz, with the second and third harmonics as figures.
+proc distortion_figures {} {
     check_operating_point
     set rows [table thd.data 2]
     lassign [measure::harmonic_levels $rows 1e6 4 3] second third
-    puts [format "harmonics: second %.1f dBc, third %.1f dBc" $second $third]
+    figure hd2_dbc $second
+    figure hd3_dbc $third
     figure thd_dbc [measure::thd_dbc $rows 1e6 4]
+}
+
+proc bench_thd {} {
+    distortion_figures
 }
 
 proc bench_noise {} {
@@ -173,12 +179,7 @@ proc bench_noise_breakdown {} {
 }
 
 proc bench_openloop {} {
-    check_operating_point
-    set rows [table thd.data 2]
-    lassign [measure::harmonic_levels $rows 1e6 4 3] second third
-    figure hd2_dbc $second
-    figure hd3_dbc $third
-    figure thd_dbc [measure::thd_dbc $rows 1e6 4]
+    distortion_figures
 }
 
 proc bench_function {} {

@@ -15,12 +15,11 @@ set failed 0
 set failures {}
 set misses {}
 if {[file exists [file join $root tests misses]]} {
-    foreach line [split [read [set channel [open [file join $root tests misses]]]] \n] {
+    foreach line [split [measure::read_text [file join $root tests misses]] \n] {
         if {[string trim $line] ne "" && ![string match #* $line]} {
             lappend misses [lindex $line 0]
         }
     }
-    close $channel
 }
 
 proc record {name ok detail} {
