@@ -19,15 +19,6 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
-# Supply current of pg_bias once started, by corner (uA): two 20 uA branches at tt, the two
-# cascode bias legs and the start-up pull-up, from the startup bench on the pg_bias design.
-# The start-up row fails when the settled current is more than 10% away from these.
-array set bias_design_ua {
-    tt      45.2
-    ss_cold 34.9
-    ff_hot  60.9
-}
-
 # The operating point that an ac or noise run starts from must have the bias on:
 # a self-biased block can solve at zero current, and the figures would be meaningless.
 proc check_operating_point {} {
@@ -84,27 +75,41 @@ proc bench_power {} {
 }
 
 # Two starts: from a supply ramp that ends at 10 us, and from the zero-current state released
-# at 15 us with the supply already up. Columns, each vector with its own time: bias supply
+# at 15 us with the supply already up. A third run, held near the on state until 2 us, gives
+# the reference current at this corner. Columns, each vector with its own time: bias supply
 # current, start-up device current, core branch current.
-proc bench_startup {} {
-    set corner [environment SIGNOFF_CORNER]
-    if {![info exists ::bias_design_ua($corner)]} {
-        error "no design current for corner $corner"
+proc supply_current {rows} {
+    set supply {}
+    foreach row $rows {
+        lappend supply [list [lindex $row 0] [expr {abs([lindex $row 1])}]]
     }
-    set design [expr {$::bias_design_ua($corner)*1e-6}]
+    return $supply
+}
+
+proc final_current {supply} {
+    set tend [lindex $supply end 0]
+    measure::mean_between $supply [expr {$tend - 1e-6}] $tend
+}
+
+proc bench_startup {} {
+    set rows [table startup_on.data 6]
+    set reference [final_current [supply_current $rows]]
+    set core_on [expr {abs([lindex $rows end 5])}]
+    puts [format "on state: supply %.4g uA, core branch %.4g uA" \
+        [expr {$reference*1e6}] [expr {$core_on*1e6}]]
+    if {$core_on < 1e-6} {
+        error "the on-state run ended with the core off, so there is no reference current"
+    }
+
     foreach {name t_ref} {startup_ramp.data 10e-6 startup_zero.data 15e-6} {
         set rows [table $name 6]
-        set supply {}
-        foreach row $rows {
-            lappend supply [list [lindex $row 0] [expr {abs([lindex $row 1])}]]
-        }
-        set tend [lindex $rows end 0]
-        set final [measure::mean_between $supply [expr {$tend - 1e-6}] $tend]
+        set supply [supply_current $rows]
+        set final [final_current $supply]
         set core [expr {abs([lindex $rows end 5])}]
         set residual [expr {$core > 0.0 ? abs([lindex $rows end 3])/$core : 1.0}]
-        puts [format "%s: final %.4g uA (design %.4g), start-up branch %.3g%% of a core branch" \
-            $name [expr {$final*1e6}] [expr {$design*1e6}] [expr {100.0*$residual}]]
-        if {abs($final - $design) > 0.1*$design || $residual > 0.01} {
+        puts [format "%s: final %.4g uA (on state %.4g), start-up branch %.3g%% of a core branch" \
+            $name [expr {$final*1e6}] [expr {$reference*1e6}] [expr {100.0*$residual}]]
+        if {abs($final - $reference) > 0.1*$reference || $residual > 0.01} {
             figure settle_us 999
         } else {
             figure settle_us [expr {[lindex [measure::settle_time $supply $t_ref 0.05] 0]*1e6}]
@@ -121,10 +126,23 @@ proc bench_op {} {
     }
     lassign [measure::extreme $margins smallest] name value
     puts "smallest margin: $name"
-    foreach {branch current} [measure::read_printed [file join $::folder currents.txt]] {
-        puts [format "current %s: %.1f uA" [string map {_ua ""} $branch] $current]
+    array set current [measure::read_printed [file join $::folder currents.txt]]
+    foreach branch {tail_ua second_ua top_ua reference_ua} {
+        if {![info exists current($branch)]} {
+            error "currents.txt has no $branch"
+        }
+        puts [format "current %s: %.1f uA" [string map {_ua ""} $branch] $current($branch)]
     }
     figure margin_mv [expr {$value*1e3}]
+    if {![info exists current(output_ua)]} {
+        error "currents.txt has no output_ua"
+    }
+    figure output_ua $current(output_ua)
+    array set offset [measure::read_printed [file join $::folder offset.txt]]
+    if {![info exists offset(offset_mv)]} {
+        error "offset.txt has no offset_mv"
+    }
+    figure offset_mv $offset(offset_mv)
 
     array set switch [measure::read_printed [file join $::folder switches.txt]]
     foreach name {unit_ohm mux_ohm shunt_a_ohm shunt_b_ohm} {

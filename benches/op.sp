@@ -42,6 +42,10 @@ let output_ua = abs(@m.xdut.xcore.xamp.xoutput.xpout.msky130_fd_pr__pfet_01v8_lv
 let reference_ua = abs(@m.xdut.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
 print tail_ua second_ua top_ua output_ua reference_ua > currents.txt
 
+* input offset, inverting input against non-inverting input in closed loop
+let offset_mv = (v(xdut.xcore.x) - v(vcm))*1e3
+print offset_mv > offset.txt
+
 * switch resistance from the on-conductance; unit resistor from the string current
 let unit_ohm = (v(in) - v(xdut.xcore.xnetwork.t0))/((v(src) - v(in))/200)/7.5
 let mux_ohm = 1/(@m.xdut.xcore.xnetwork.xm0n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnetwork.xm0p.msky130_fd_pr__pfet_01v8_lvt[gds]) + 1/(@m.xdut.xcore.xnetwork.xm4n.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xdut.xcore.xnetwork.xm4p.msky130_fd_pr__pfet_01v8_lvt[gds])

@@ -1,6 +1,6 @@
-pinion-gain bias start-up, from a supply ramp and from the zero-current state
+pinion-gain bias start-up, from a supply ramp, from the zero-current state and from the on state
 
-.param zstart=0
+.param zstart=0 clamp=0 onstate=0
 
 * Gear integration: the trapezoidal rule rings step to step on the sense current once the
 * clamps have opened.
@@ -21,19 +21,34 @@ xbias bias_vdd 0 vbn vbp pg_bias
 xcore vdd 0 vbn vbp vcm in out out code0 code1 pg_core
 
 * Zero-current state for the second run: vbn held at ground and vbp at the supply until 15 us.
-Vclamp clamp 0 pwl(0 {zstart} 15u {zstart} 15.01u 0)
+Vclamp clamp 0 pwl(0 {clamp} 15u {clamp} 15.01u 0)
 Sclampn vbn 0 clamp 0 clampswitch
 Sclampp vdd vbp clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
+
+* On state for the third run, the reference current: vbn and vbp held near their on-state
+* voltages until 2 us, then left to settle. It holds a core whose start-up has failed.
+Vforce force 0 pwl(0 {onstate} 2u {onstate} 2.01u 0)
+Vbnon bnon 0 dc 0.55
+Vbpon bpon 0 dc {vdd - 0.75}
+Sforcen vbn bnon force 0 clampswitch
+Sforcep vbp bpon force 0 clampswitch
 
 .control
 save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20n 40u 0 20n
 wrdata startup_ramp.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
 alterparam zstart=1
+alterparam clamp=1
 reset
 save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20n 45u 0 20n
 wrdata startup_zero.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+alterparam clamp=0
+alterparam onstate=1
+reset
+save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+tran 20n 15u 0 20n
+wrdata startup_on.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
 .endc
 .end

@@ -79,23 +79,13 @@ xm4p x code1 lower vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as
 xm5n x code1 upper vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
 xm5p x code1_b upper vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
 
-* shunt A switch, half the mux TG, on when code0 = 0
-xsan a3 code0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=90 l=0.15 nf=10 ad=13.05 as=15.66 pd=92.9 ps=111.48
-xsap a3 code0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* shunt A switch, on when code0 = 0. Sized for 10% of its shunt at ss, -20 C
+* and res low, where the NMOS alone conducts and the unit is smallest
+xsan a3 code0_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06
+xsap a3 code0 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.35 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98
 
-* shunt B switch, same TG as one mux level, on when code1 = 0
-xsbn b3 code1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.15 nf=18 ad=26.1 as=29 pd=185.22 ps=205.8
-xsbp b3 code1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=4.8 l=0.35 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
-
-* wire load estimates, removed once drawn
-cwx x vss 20f
-cwin in vss 20f
-cwfb fb vss 30f
-cwt0 t0 vss 15f
-cwt1 t1 vss 15f
-cwt2 t2 vss 15f
-cwt3 t3 vss 15f
-cwlower lower vss 10f
-cwupper upper vss 10f
+* shunt B switch, on when code1 = 0, sized as shunt A for its 5/3 R shunt
+xsbn b3 code1_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=24 ad=34.8 as=37.7 pd=246.96 ps=267.54
+xsbp b3 code1 vcm vdd sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.35 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 .ends pg_network

@@ -2,10 +2,9 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
-requirements and the plan and worked concrete cases through it. A second reading of the
-plan added case 12. Each row below gives the failing case, how serious it is, what was
-changed, and the bench or test that now covers it. Rows marked "open" are on the pending
-list (``signoff/pending``).
+requirements and the plan and worked concrete cases through it. Each row below gives the
+failing case, how serious it is, what was changed, and the bench or test that now covers
+it. Rows marked "open" are on the pending list (``signoff/pending``).
 
 .. list-table::
    :header-rows: 1
@@ -100,19 +99,114 @@ list (``signoff/pending``).
      - minor (pessimistic plan)
      - Text corrected.
      - ``gain_mismatch`` row over 30 samples
-   * - 12
-     - Once the core is drawn its schematic loses the wire loads, but the bandwidth row
-       binds on the extracted core. Nothing would simulate the extracted netlist, so a
-       layout that drops the ss_cold bandwidth from 5.2 to 4.8 MHz would still pass on
-       the schematic.
-     - serious
-     - The drawn core gets a configuration of kind analog that runs the bandwidth bench
-       on the extracted netlist at every corner. The schematic keeps its estimated wire
-       loads until then.
-     - open: core layout and its analog configuration are not built yet
 
 One case was checked and found not to be a fault. Referring stage-2 noise to the input as
 i_n2 Cm1/(gm1 Cm2) would add 8 to 9 nV/rtHz, but the outer Miller loop holds o1 to the
 output, so the stage-2 current is cancelled by gm2 and the rest is divided by the whole
 open-loop gain. A nodal model gives 0.1 nV/rtHz at 1 MHz. The noise bench's breakdown in
 the design notes shows it.
+
+Second round
+------------
+
+After the first cut was built, its netlists, benches and waveforms were read again, its
+benches were run away from the three first corners, and the plan for the corners, the
+layout, the model and the planted faults was read against the built cells and the
+sign-off tool's rules.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The lowest bandwidth is at ss and 85 C (7.68 MHz on the first-cut schematic), not at
+       ss_cold (9.43 MHz), and the lowest phase margin at ff and -20 C (65.7 degrees). Neither
+       point was a signed-off corner.
+     - serious
+     - Two corners added to the locked limits: ss_hot (ss, 1.62 V, 85 C, res and cap high)
+       and ff_cold (ff, 1.98 V, -20 C, res and cap low).
+     - every row of ``signoff/pinion_gain.toml`` at five corners in CI
+   * - 13
+     - The startup figure compared the final bias current with constants keyed by corner
+       name. At ss and 85 C and at ff and -20 C the bias started cleanly but read 999, and at
+       a new corner the post script stopped with an error.
+     - serious
+     - A third run in the same deck holds vbn and vbp near their on-state voltages until
+       2 us and then lets the bias settle. Its current is the reference, at any corner,
+       temperature and supply.
+     - ``startup`` row at five corners; ``signoff sim ... startup --corner ss_cold --at
+       temp=85`` and ``--corner ff_hot --at temp=-20`` (both print a settle time); tests
+       ``figures/startup_stuck_at_zero``, ``figures/startup_branch_stays_on``,
+       ``figures/startup_settles_at_85c``, ``figures/startup_reference_off_fails``
+   * - 14
+     - Once pg_core has its layout, the netlist holds the core as one flat extracted
+       subcircuit. A model fitted to runs of pg_network or pg_amp would have nothing to run,
+       and one fitted to their schematics would not be the netlist it is compared with.
+     - serious
+     - Every model parameter comes from runs on pg_core's own ports and labelled nets.
+     - open: the model and its bench are not built yet
+   * - 15
+     - A model whose vx comes from DC weights and whose opamp is driven from a source leaves
+       out the pole at x (about 2.5 pF against 600 ohm, near 100 MHz) and reads about 10%
+       low in bandwidth.
+     - serious
+     - The loop gain is fitted from the Middlebrook run between out and fb with ``in`` held
+       at vcm, which holds the pole at x and the nested-Miller poles and zeros.
+     - open: the model and its bench are not built yet
+   * - 16
+     - The op bench reads device quantities by instance name. Extracted devices are
+       renumbered, so the headroom, mux and shunt rows would void once the core is drawn.
+     - serious
+     - These rows moved to ``signoff/pg_margins.toml`` (kind models, both cells as
+       schematics, five corners), because a DC operating point does not depend on wiring
+       capacitance.
+     - ``signoff/pg_margins.toml`` in CI at five corners
+   * - 17
+     - A missing-unit fault in pg_network would never be simulated once the core is drawn
+       (the rows run the extraction) and would only break LVS, which is a crash and no
+       catch.
+     - serious
+     - Both circuit faults sit in pg_bias, which stays a schematic: the start-up sense gate
+       tied to vss, and the bias resistor drawn at half its length.
+     - ``[[fault]] startup_never_off`` fails ``spec:startup``; the resistor fault is open
+       until the model exists
+   * - 18
+     - The Miller capacitors were listed with the top plate on out, while the layout puts
+       the bottom plate (metal 3) on out. The kit's netgen setup does not permute a MIM's
+       pins, so every unit would mismatch.
+     - serious
+     - The schematic lists the top plate first (``Xcm1_k o1 out``, ``Xcm2_1 gn out``).
+     - ``lvs`` of pg_core in ``signoff/pg_core.toml``
+   * - 19
+     - A separate output pole in the model would be a third pole with no source, free to
+       hide up to 10% of model error.
+     - minor
+     - No third pole. The slew clamp acts on the second pole's state.
+     - open: the model and its tests are not built yet
+   * - 20
+     - The CPU estimate left out the core's own bandwidth row, the model's runs and the fault
+       reruns, and the startup bench simulates 85 us of the whole IP.
+     - minor
+     - Estimate redone for about 250 runs.
+     - CI time of each landing
+   * - 21
+     - Three empty files (``op_ff.txt``, ``op_tt.txt``, ``t_ff.txt``) were committed at the
+       project's root.
+     - minor
+     - Removed. Every deck writes only into its own run folder.
+     - reading the tree
+   * - 22
+     - The bandwidth row binds on the extracted core, but nothing simulated the extracted
+       netlist, so a layout that lowered the bandwidth below 5 MHz would still pass on the
+       schematic.
+     - serious
+     - The drawn core has a configuration of kind analog, ``signoff/pg_core.toml``, that
+       runs the bandwidth bench on the extracted netlist at every corner, and the models
+       configuration judges every row on the extracted core. The schematic kept its
+       estimated wire loads until the layout replaced them.
+     - ``signoff/pg_core.toml`` and ``signoff/pinion_gain.toml`` in CI

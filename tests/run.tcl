@@ -303,34 +303,49 @@ write_rows [file join $folder power.data] $rows
 lassign [figures power $folder SIGNOFF_VDD 1.8] code output
 near figures/power_0p9mw {figure_value $output power_mw} 0.9 0.01
 
-proc startup_folder {name final residual} {
+# A ramp start and a zero-state start that settle to final (A) with the start-up branch at
+# residual of a core branch, and an on-state run that settles to reference (A).
+proc startup_folder {name final residual reference {core_on 20e-6}} {
     set folder [file join $::work $name]
     file mkdir $folder
-    foreach {file t_ref} {startup_ramp.data 10e-6 startup_zero.data 15e-6} {
+    foreach {file t_ref level branch core} [list \
+            startup_ramp.data 10e-6 $final $residual 20e-6 \
+            startup_zero.data 15e-6 $final $residual 20e-6 \
+            startup_on.data 2e-6 $reference 0.0 $core_on] {
         set rows {}
         for {set i 0} {$i <= 4500} {incr i} {
             set t [expr {$i*10e-9}]
-            set i_supply [expr {$t < $t_ref ? 0.0 : -$final*(1.0 - exp(-($t - $t_ref)/1e-6))}]
-            lappend rows [list $t $i_supply $t [expr {$residual*20e-6}] $t 20e-6]
+            set i_supply [expr {$t < $t_ref ? 0.0 : -$level*(1.0 - exp(-($t - $t_ref)/1e-6))}]
+            lappend rows [list $t $i_supply $t [expr {$branch*20e-6}] $t $core]
         }
         write_rows [file join $folder $file] $rows
     }
     return $folder
 }
 
-lassign [figures startup [startup_folder startup_good 45.2e-6 0.0001] SIGNOFF_CORNER tt] code output
+lassign [figures startup [startup_folder startup_good 45.2e-6 0.0001 45.2e-6]] code output
 near figures/startup_settles {figure_value $output settle_us} [expr {log(20.0)}] 0.03
-lassign [figures startup [startup_folder startup_stuck 0.0 0.0] SIGNOFF_CORNER tt] code output
+lassign [figures startup [startup_folder startup_stuck 0.0 0.0 45.2e-6]] code output
 equal figures/startup_stuck_at_zero {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_wrong 80e-6 0.0] SIGNOFF_CORNER tt] code output
+lassign [figures startup [startup_folder startup_wrong 80e-6 0.0 45.2e-6]] code output
 equal figures/startup_wrong_current {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_stays_on 45.2e-6 0.05] SIGNOFF_CORNER tt] code output
+lassign [figures startup [startup_folder startup_low 30e-6 0.0 45.2e-6]] code output
+equal figures/startup_low_current {figure_value $output settle_us} 999
+lassign [figures startup [startup_folder startup_stays_on 45.2e-6 0.05 45.2e-6]] code output
 equal figures/startup_branch_stays_on {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_nokit 45.2e-6 0.0] SIGNOFF_CORNER nokit] code output
-equal figures/startup_unknown_corner_fails {set code} 1
+# 85 C record at ss: 36 uA settles against its own on state, not a typical value
+lassign [figures startup [startup_folder startup_hot 36e-6 0.0001 36e-6] \
+    SIGNOFF_CORNER ss_hot SIGNOFF_TEMP 85] code output
+near figures/startup_settles_at_85c {figure_value $output settle_us} [expr {log(20.0)}] 0.03
+lassign [figures startup [startup_folder startup_reference_off 0.0 0.0 0.0 0.0]] code output
+equal figures/startup_reference_off_fails {set code} 1
+set folder [startup_folder startup_no_reference 45.2e-6 0.0001 45.2e-6]
+file delete [file join $folder startup_on.data]
+lassign [figures startup $folder] code output
+equal figures/startup_missing_reference_fails {set code} 1
 
 # op figures: the smallest margin, the mux resistance and the larger shunt share, in both orders
-proc op_folder {name margins shunt_a shunt_b} {
+proc op_folder {name margins shunt_a shunt_b {offset_mv -1.25}} {
     set folder [file join $::work $name]
     file mkdir $folder
     write_rows [file join $folder op.data] {{0 0.81}}
@@ -340,7 +355,10 @@ proc op_folder {name margins shunt_a shunt_b} {
     }
     close $channel
     set channel [open [file join $folder currents.txt] w]
-    puts $channel "tail_ua = 3.2e+02\nreference_ua = 2.0e+01"
+    puts $channel "tail_ua = 3.2e+02\nsecond_ua = 60\ntop_ua = 60\noutput_ua = 2.65e+02\nreference_ua = 2.0e+01"
+    close $channel
+    set channel [open [file join $folder offset.txt] w]
+    puts $channel "offset_mv = $offset_mv"
     close $channel
     set channel [open [file join $folder switches.txt] w]
     puts $channel "unit_ohm = 400\nmux_ohm = 120\nshunt_a_ohm = $shunt_a\nshunt_b_ohm = $shunt_b"
@@ -354,6 +372,14 @@ near figures/op_shunt_a_larger {figure_value $output shunt_pct} 7.5 1e-6
 lassign [figures op [op_folder op_last {pair 0.450 sink 0.300 tail 0.087} 30 40]] code output
 near figures/op_margin_last_smallest {figure_value $output margin_mv} 87.0 1e-6
 near figures/op_shunt_b_larger {figure_value $output shunt_pct} 6.0 1e-6
+near figures/op_output_current {figure_value $output output_ua} 265.0 1e-6
+near figures/op_offset_keeps_sign {figure_value $output offset_mv} -1.25 1e-9
+lassign [figures op [op_folder op_positive_offset {tail 0.087} 30 40 0.8]] code output
+near figures/op_offset_positive {figure_value $output offset_mv} 0.8 1e-9
+set folder [op_folder op_no_offset {tail 0.087} 30 40]
+file delete [file join $folder offset.txt]
+lassign [figures op $folder] code output
+equal figures/op_missing_offset_fails {set code} 1
 
 # gain end to end, and refused when the operating point has the bias off
 proc gain_folder {name supply_ma} {

@@ -1,0 +1,459 @@
+# Input stage of the pinion-gain opamp
+
+namespace eval pg_input {}
+
+# Geometry helpers
+
+proc pg_input::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc pg_input::rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Via1 over a box, both metals 0.03 um past it on every side
+proc pg_input::via1 {x1 y1 x2 y2} {
+    set metal [list [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] \
+        [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
+    rect metal1 {*}$metal
+    rect metal2 {*}$metal
+    rect via1 $x1 $y1 $x2 $y2
+}
+
+# Via1 from a source or drain stripe (centre x) to an m2 bus from y1 to y2
+proc pg_input::stripe_via {x y1 y2} {
+    via1 [expr {$x - 0.13}] [expr {$y1 + 0.05}] [expr {$x + 0.13}] [expr {$y2 - 0.05}]
+}
+
+# Via1 from a vertical m1 strap {x1 x2} to an m2 bus from y1 to y2
+proc pg_input::strap_via {strap y1 y2} {
+    lassign $strap x1 x2
+    via1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+}
+
+proc pg_input::strap {strap y1 y2} {
+    lassign $strap x1 x2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+
+# Horizontal m2 bus from x1 to x2, on a {low high} span
+proc pg_input::bus {x1 x2 span} {
+    lassign $span low high
+    rect metal2 $x1 $low $x2 $high
+}
+
+# Metal3 pad with its via2 array, labelled as a port
+proc pg_input::pad {net x y width height} {
+    set x [expr {round($x * 2.0) / 2.0}]
+    set y [expr {round($y * 2.0) / 2.0}]
+    set x1 [expr {$x - $width / 2.0}]
+    set y1 [expr {$y - $height / 2.0}]
+    set x2 [expr {$x + $width / 2.0}]
+    set y2 [expr {$y + $height / 2.0}]
+    rect metal2 $x1 $y1 $x2 $y2
+    rect metal3 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $net FreeSans 0.1 0 0 0 c metal3
+    port make
+}
+
+# Tap ring 0.5 um wide inside the outer edge x1 y1 x2 y2. Every side gets
+# local interconnect, and the sides named in metal_sides (left, right,
+# bottom, top) also get mcon and metal1. Contacts stop 0.6 um short of the
+# corners so the cut arrays of two sides never meet.
+proc pg_input::ring {kind x1 y1 x2 y2 metal_sides} {
+    if {$kind eq "p"} {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    } else {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    }
+    set width 0.5
+    set sides [dict create \
+        bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        top [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        left [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        right [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+
+    dict for {side strip} $sides {
+        lassign $strip a1 b1 a2 b2
+        rect $diffusion $a1 $b1 $a2 $b2
+        if {$side in {bottom top}} {
+            set centre [expr {($b1 + $b2) / 2.0}]
+            set line [list $a1 [expr {$centre - 0.165}] $a2 [expr {$centre + 0.165}]]
+            set cut [list [expr {$a1 + 0.6}] [expr {$centre - 0.085}] \
+                [expr {$a2 - 0.6}] [expr {$centre + 0.085}]]
+            set metal [list $a1 [expr {$centre - 0.2}] $a2 [expr {$centre + 0.2}]]
+        } else {
+            set centre [expr {($a1 + $a2) / 2.0}]
+            set line [list [expr {$centre - 0.165}] $b1 [expr {$centre + 0.165}] $b2]
+            set cut [list [expr {$centre - 0.085}] [expr {$b1 + 0.6}] \
+                [expr {$centre + 0.085}] [expr {$b2 - 0.6}]]
+            set metal [list [expr {$centre - 0.2}] $b1 [expr {$centre + 0.2}] $b2]
+        }
+        rect locali {*}$line
+        rect $contact {*}$cut
+        if {$side in $metal_sides} {
+            rect metal1 {*}$metal
+            rect mcon {*}$cut
+        }
+    }
+}
+
+# Generated device with its lower left corner at x y, turned upside down
+# (gate contacts on top) when flip is 1
+proc pg_input::device {name type x y flip args} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$args
+    if {$flip} {
+        select cell $name
+        upsidedown
+    }
+    select clear
+}
+
+proc draw_pg_input {} {
+    pg_input::draw
+}
+
+proc pg_input::draw {} {
+    # Instances of an earlier run must go one by one, because select area
+    # leaves them in place and gencell would then edit them.
+    load pg_input
+    foreach instance [cellname list childinst pg_input] {
+        select cell $instance
+        delete
+    }
+    box values -1000um -1000um 1000um 1000um
+    select area
+    delete
+    select clear
+
+    # Outline
+    # Everything is mirrored about the pair's centre line except the
+    # reference devices, which sit on the left with the pd and td straps.
+    set right_edge 117.5
+    set top_edge 60.0
+    set pair_left 11.0
+    set dummy_width 1.87
+    set group_width 22.41
+    set group_gap 0.59
+    set group_step [expr {$group_width + $group_gap}]
+    set dummy_left [expr {$pair_left + 1.4}]
+    set group_x [expr {$dummy_left + $dummy_width + $group_gap}]
+    set groups_end [expr {$group_x + 3 * $group_step + $group_width}]
+    set dummy_right [expr {$groups_end + $group_gap}]
+    set pair_right [expr {$dummy_right + $dummy_width + 1.4}]
+    set centre [expr {($pair_left + $pair_right) / 2.0}]
+
+    # vertical m1 straps, each 1 um wide
+    set td_strap {3.0 4.0}
+    set pd_strap {5.0 6.0}
+    set d1_strap {7.0 8.0}
+    set tail_left {9.0 10.0}
+    set tail_right [list [expr {2 * $centre - 10.0}] [expr {2 * $centre - 9.0}]]
+    set o1_strap [list [expr {2 * $centre - 8.0}] [expr {2 * $centre - 7.0}]]
+
+    # Input pair
+    # Eight groups of 28 fingers (5 um, L 0.5 um), A = Xinn and B = Xinp,
+    # with a two-finger dummy at each row end. The bottom row is upside down
+    # so both rows bring their gates to the channel between them.
+    set pair_bottom 31.04
+    set row_height 5.57
+    set lower_row [expr {$pair_bottom + 1.4}]
+    set upper_row [expr {$lower_row + $row_height + 3.8}]
+    set pair_top [expr {$upper_row + $row_height + 1.4}]
+    set pitch 0.79
+    set rows [dict create \
+        lower [dict create y $lower_row flip 1 pattern {B A A B} order {o1 tail d1}] \
+        upper [dict create y $upper_row flip 0 pattern {A B B A} order {d1 tail o1}]]
+    set bus_offsets {{0.55 1.75} {2.15 3.35} {3.75 4.95}}
+    set channel [expr {$lower_row + $row_height + 0.6}]
+    set inp_track [list [expr {$channel + 0.5}] [expr {$channel + 1.1}]]
+    set inn_track [list [expr {$channel + 1.5}] [expr {$channel + 2.1}]]
+    set drain_net [dict create A d1 B o1]
+    set gate_track [dict create A $inn_track B $inp_track]
+
+    ring p $pair_left $pair_bottom $pair_right $pair_top {left right bottom top}
+
+    dict for {row settings} $rows {
+        set y [dict get $settings y]
+        set flip [dict get $settings flip]
+
+        # Bus spans, counted from the channel. The drain buses swap places
+        # between the rows, so d1 and o1 each have one bus next to the
+        # channel and one next to the ring.
+        set buses [dict create]
+        foreach net [dict get $settings order] offset $bus_offsets {
+            lassign $offset low high
+            if {$flip} {
+                dict set buses $net [list [expr {$y + $row_height - $high}] \
+                    [expr {$y + $row_height - $low}]]
+            } else {
+                dict set buses $net [list [expr {$y + $low}] [expr {$y + $high}]]
+            }
+        }
+
+        # Gate bars reach 0.6 um into the channel. Stubs of the two rows sit
+        # 4 um and 8 um off the group centre so that the long ones, which
+        # cross the nearer track, never meet.
+        if {$flip} {
+            set bar [list [expr {$y + 5.29}] [expr {$y + $row_height + 0.6}]]
+            set stub_offset 8.0
+        } else {
+            set bar [list [expr {$y - 0.6}] [expr {$y + 0.28}]]
+            set stub_offset 4.0
+        }
+
+        set position 0
+        foreach side [dict get $settings pattern] {
+            set x [expr {$group_x + $position * $group_step}]
+            device pair_${row}_$position sky130_fd_pr__nfet_01v8_lvt $x $y $flip \
+                w 5 l 0.5 nf 28 guard 0 topc 0 ;# Xinn (A) or Xinp (B)
+
+            # sources to tail, drains to d1 or o1
+            for {set column 0} {$column <= 28} {incr column} {
+                set stripe [expr {$x + 0.145 + $column * $pitch}]
+                if {$column % 2} {
+                    set net tail
+                } else {
+                    set net [dict get $drain_net $side]
+                }
+                stripe_via $stripe {*}[dict get $buses $net]
+            }
+
+            # gate bar and two stubs to the input track
+            rect metal1 [expr {$x + 0.31}] [lindex $bar 0] \
+                [expr {$x + $group_width - 0.31}] [lindex $bar 1]
+            lassign [dict get $gate_track $side] track_low track_high
+            set group_centre [expr {$x + $group_width / 2.0}]
+            foreach stub_x [list [expr {$group_centre - $stub_offset}] \
+                    [expr {$group_centre + $stub_offset}]] {
+                if {$flip} {
+                    rect metal1 [expr {$stub_x - 0.25}] [lindex $bar 1] \
+                        [expr {$stub_x + 0.25}] [expr {$track_high + 0.03}]
+                } else {
+                    rect metal1 [expr {$stub_x - 0.25}] [expr {$track_low - 0.03}] \
+                        [expr {$stub_x + 0.25}] [lindex $bar 0]
+                }
+                via1 [expr {$stub_x - 0.22}] [expr {$track_low + 0.03}] \
+                    [expr {$stub_x + 0.22}] [expr {$track_high - 0.03}]
+            }
+            incr position
+        }
+
+        # dummies tied to the ring by one m1 plate over gate, source and drain
+        device dummy_${row}_left sky130_fd_pr__nfet_01v8_lvt $dummy_left $y $flip \
+            w 5 l 0.5 nf 2 guard 0 topc 0 ;# dummy
+        device dummy_${row}_right sky130_fd_pr__nfet_01v8_lvt $dummy_right $y $flip \
+            w 5 l 0.5 nf 2 guard 0 topc 0 ;# dummy
+        set top [expr {$y + $row_height}]
+        rect metal1 [expr {$pair_left + 0.05}] $y [expr {$dummy_left + 1.84}] $top
+        rect metal1 [expr {$dummy_right + 0.03}] $y [expr {$pair_right - 0.05}] $top
+
+        # row buses out to the straps
+        bus [lindex $tail_left 0] [lindex $tail_right 1] [dict get $buses tail]
+        strap_via $tail_left {*}[dict get $buses tail]
+        strap_via $tail_right {*}[dict get $buses tail]
+        bus [lindex $d1_strap 0] [expr {$groups_end + 0.3}] [dict get $buses d1]
+        strap_via $d1_strap {*}[dict get $buses d1]
+        bus [expr {$group_x - 0.3}] [lindex $o1_strap 1] [dict get $buses o1]
+        strap_via $o1_strap {*}[dict get $buses o1]
+        dict set rows $row buses $buses
+    }
+
+    # input tracks to the left edge
+    set tracks_end [expr {$groups_end - $group_width / 2.0 + 8.5}]
+    bus 1.0 $tracks_end $inn_track
+    bus 1.0 $tracks_end $inp_track
+
+    # Tail
+    # Two rows of 30 fingers (10 um, L 2 um) facing a shared gate plate. The
+    # first finger of the upper row is the diode Xtaild, the other 59 are
+    # Xtail. Xref stands to their left.
+    set tail_pitch 2.29
+    set tail_width 68.99
+    set tail_x [expr {$centre - $tail_width / 2.0}]
+    set tail_end [expr {$tail_x + $tail_width}]
+    set tail_height 10.57
+    set ref_x [expr {$tail_x - 2.0 - 4.58}]
+    set tail_bottom 4.5
+    set lower_y [expr {$tail_bottom + 1.5}]
+    set upper_y [expr {$lower_y + $tail_height + 1.4}]
+    set tail_top [expr {$upper_y + $tail_height + 1.5}]
+    set lower_vss [list [expr {$lower_y + 0.6}] [expr {$lower_y + 4.0}]]
+    set lower_tail [list [expr {$lower_y + 4.5}] [expr {$lower_y + 10.0}]]
+    set td_line [list [expr {$lower_y + 10.45}] [expr {$upper_y + 0.13}]]
+    set upper_tail [list [expr {$upper_y + 0.53}] [expr {$upper_y + 6.03}]]
+    set upper_vss [list [expr {$upper_y + 6.53}] [expr {$upper_y + 10.33}]]
+
+    ring p [expr {$ref_x - 1.5}] $tail_bottom [expr {$tail_end + 1.5}] $tail_top \
+        {left right bottom top}
+    device tail_lower sky130_fd_pr__nfet_01v8_lvt $tail_x $lower_y 1 \
+        w 10 l 2 nf 30 guard 0 topc 0 ;# Xtail
+    device tail_upper sky130_fd_pr__nfet_01v8_lvt $tail_x $upper_y 0 \
+        w 10 l 2 nf 30 guard 0 topc 0 ;# Xtaild (first finger) and Xtail
+    for {set column 0} {$column <= 30} {incr column} {
+        set stripe [expr {$tail_x + 0.145 + $column * $tail_pitch}]
+        if {$column % 2} {
+            stripe_via $stripe {*}$lower_vss
+            stripe_via $stripe {*}$upper_vss
+        } else {
+            stripe_via $stripe {*}$lower_tail
+            if {$column > 0} {
+                stripe_via $stripe {*}$upper_tail
+            }
+        }
+    }
+
+    # gate plate, joined to the drain of the diode finger, out to td
+    rect metal1 [expr {$tail_x + 0.03}] [expr {$lower_y + 10.29}] \
+        [expr {$tail_end - 0.31}] [expr {$upper_y + 0.28}]
+    rect metal1 [expr {$tail_x + 0.03}] [expr {$upper_y + 0.2}] \
+        [expr {$tail_x + 0.26}] [expr {$upper_y + 0.55}]
+    bus [lindex $td_strap 0] [expr {$tail_x + 4.0}] $td_line
+    via1 [expr {$tail_x + 0.93}] [expr {[lindex $td_line 0] + 0.05}] \
+        [expr {$tail_x + 3.43}] [expr {[lindex $td_line 1] - 0.05}]
+    strap_via $td_strap {*}$td_line
+
+    # tail buses out to the straps
+    foreach span [list $lower_tail $upper_tail] {
+        bus [lindex $tail_left 0] [lindex $tail_right 1] $span
+        strap_via $tail_left {*}$span
+        strap_via $tail_right {*}$span
+    }
+
+    # vss plates down to the pad and up over both rings
+    set inset_left [expr {$tail_x + 0.5}]
+    set inset_right [expr {$tail_end - 0.5}]
+    rect metal2 $tail_x 0.0 $tail_end [lindex $lower_vss 1]
+    via1 $inset_left [expr {$tail_bottom + 0.1}] $inset_right [expr {$tail_bottom + 0.4}]
+    rect metal2 $tail_x [lindex $upper_vss 0] $tail_end [expr {$pair_bottom + 0.5}]
+    via1 $inset_left [expr {$tail_top - 0.42}] $inset_right [expr {$tail_top - 0.08}]
+    via1 $inset_left [expr {$pair_bottom + 0.08}] $inset_right [expr {$pair_bottom + 0.42}]
+
+    # Xref gate to vbn, drain to pd, source to the vss plate
+    device reference sky130_fd_pr__nfet_01v8_lvt $ref_x $lower_y 0 \
+        w 11 l 4 nf 1 guard 0 topc 0 ;# Xref
+    set vbn_x [expr {$ref_x + 2.29}]
+    rect metal1 [expr {$ref_x + 0.31}] [expr {$lower_y - 0.6}] \
+        [expr {$ref_x + 4.27}] [expr {$lower_y + 0.28}]
+    via1 [expr {$vbn_x - 0.65}] [expr {$lower_y - 0.55}] \
+        [expr {$vbn_x + 0.65}] [expr {$lower_y + 0.23}]
+    rect metal2 [expr {$vbn_x - 0.7}] 0.0 [expr {$vbn_x + 0.7}] [expr {$lower_y + 0.26}]
+    set pd_low [expr {$lower_y + 1.0}]
+    set pd_high [expr {$lower_y + 3.0}]
+    stripe_via [expr {$ref_x + 0.145}] $pd_low $pd_high
+    bus [lindex $pd_strap 0] [expr {$ref_x + 0.4}] [list $pd_low $pd_high]
+    strap_via $pd_strap $pd_low $pd_high
+    stripe_via [expr {$ref_x + 4.435}] {*}$lower_vss
+    bus [expr {$ref_x + 4.2}] $tail_x $lower_vss
+
+    # Mirror load and reference pair in one n-well
+    # Xld and Xlo share 22 fingers (5 um, L 1 um). Drain stripes go to Xld
+    # (A) and Xlo (B) in turn, so the fingers run A BB AA .. BB AA B with the
+    # gates all on d1. Xrefd and Xrefm take four fingers (5 um, L 2 um) as
+    # A BB A.
+    set mirror_pitch 1.29
+    set mirror_width 29.03
+    set mirror_x [expr {$centre - $mirror_width / 2.0}]
+    set mirror_end [expr {$mirror_x + $mirror_width}]
+    set refp_pitch 2.29
+    set refp_x [expr {$mirror_x - 2.0 - 9.81}]
+    set well_bottom [expr {$pair_top + 1.5}]
+    set mirror_y [expr {$well_bottom + 1.7}]
+    set well_top [expr {$mirror_y + 5.81 + 1.5}]
+    set well_left [expr {$refp_x - 1.5}]
+    set well_right [expr {$mirror_end + 1.5}]
+    set pd_line [list [expr {$mirror_y - 0.6}] [expr {$mirror_y + 0.02}]]
+    set d1_bus [list [expr {$mirror_y + 0.7}] [expr {$mirror_y + 1.9}]]
+    set o1_bus [list [expr {$mirror_y + 2.3}] [expr {$mirror_y + 3.5}]]
+    set td_bus $o1_bus
+    set vdd_bus [list [expr {$mirror_y + 3.9}] [expr {$mirror_y + 5.42}]]
+
+    rect nwell [expr {$well_left - 0.18}] [expr {$well_bottom - 0.18}] \
+        [expr {$well_right + 0.18}] [expr {$well_top + 0.18}]
+    ring n $well_left $well_bottom $well_right $well_top {top}
+    device mirror sky130_fd_pr__pfet_01v8_lvt $mirror_x $mirror_y 0 \
+        w 5 l 1 nf 22 guard 0 topc 0 ;# Xld and Xlo
+    device reference_pair sky130_fd_pr__pfet_01v8_lvt $refp_x $mirror_y 0 \
+        w 5 l 2 nf 4 guard 0 topc 0 ;# Xrefd and Xrefm
+
+    # gate bars, each joined to its diode's drain stripes
+    set bar_low [expr {$mirror_y - 0.6}]
+    set bar_high [expr {$mirror_y + 0.295}]
+    rect metal1 [expr {$mirror_x + 0.21}] $bar_low [expr {$mirror_end - 0.49}] $bar_high
+    rect metal1 [expr {$refp_x + 0.21}] $bar_low [expr {$refp_x + 9.6}] $bar_high
+
+    for {set column 0} {$column <= 22} {incr column} {
+        set stripe [expr {$mirror_x + 0.325 + $column * $mirror_pitch}]
+        switch [expr {$column % 4}] {
+            0 {
+                stripe_via $stripe {*}$d1_bus
+                rect metal1 [expr {$stripe - 0.115}] [expr {$bar_high - 0.1}] \
+                    [expr {$stripe + 0.115}] [expr {$mirror_y + 0.55}]
+            }
+            2 {stripe_via $stripe {*}$o1_bus}
+            default {stripe_via $stripe {*}$vdd_bus}
+        }
+    }
+    for {set column 0} {$column <= 4} {incr column} {
+        set stripe [expr {$refp_x + 0.325 + $column * $refp_pitch}]
+        switch $column {
+            0 - 4 {
+                rect metal1 [expr {$stripe - 0.115}] [expr {$bar_high - 0.1}] \
+                    [expr {$stripe + 0.115}] [expr {$mirror_y + 0.55}]
+            }
+            2 {stripe_via $stripe {*}$td_bus}
+            default {stripe_via $stripe {*}$vdd_bus}
+        }
+    }
+
+    # d1, o1, td and pd out to their straps
+    bus [lindex $d1_strap 0] $mirror_end $d1_bus
+    strap_via $d1_strap {*}$d1_bus
+    bus $mirror_x [lindex $o1_strap 1] $o1_bus
+    strap_via $o1_strap {*}$o1_bus
+    bus [lindex $td_strap 0] [expr {$refp_x + 5.0}] $td_bus
+    strap_via $td_strap {*}$td_bus
+    bus [lindex $pd_strap 0] [expr {$refp_x + 3.26}] $pd_line
+    via1 [expr {$refp_x + 0.76}] [expr {[lindex $pd_line 0] + 0.05}] \
+        [expr {$refp_x + 2.76}] [expr {[lindex $pd_line 1] - 0.05}]
+    strap_via $pd_strap {*}$pd_line
+
+    # vdd plate over the sources and the ring's top side
+    rect metal2 $well_left [lindex $vdd_bus 0] $well_right $top_edge
+    via1 [expr {$well_left + 0.8}] [expr {$well_top - 0.42}] \
+        [expr {$well_right - 0.8}] [expr {$well_top - 0.08}]
+
+    # Straps
+    set lower_buses [dict get $rows lower buses]
+    set upper_buses [dict get $rows upper buses]
+    set tail_span [list [lindex $lower_tail 0] [lindex [dict get $upper_buses tail] 1]]
+    strap $tail_left {*}$tail_span
+    strap $tail_right {*}$tail_span
+    strap $d1_strap [lindex [dict get $lower_buses d1] 0] [lindex $d1_bus 1]
+    strap $o1_strap [lindex [dict get $lower_buses o1] 0] [lindex $o1_bus 1]
+    strap $pd_strap $pd_low [lindex $pd_line 1]
+    strap $td_strap [lindex $td_line 0] [lindex $td_bus 1]
+
+    # o1 out to the right edge
+    set o1_pin [list [expr {$channel + 0.89}] [expr {$channel + 1.89}]]
+    bus [lindex $o1_strap 0] $right_edge $o1_pin
+    strap_via $o1_strap {*}$o1_pin
+
+    # Pins, centred on the 0.5 um grid
+    pad vdd $centre [expr {$top_edge - 2.0}] 6.0 4.0
+    pad vss $centre 2.0 6.0 4.0
+    pad vbn $vbn_x 1.0 2.0 2.0
+    pad inp 1.0 [expr {$channel - 0.11}] 2.0 2.0
+    pad inn 1.0 [expr {$channel + 2.89}] 2.0 2.0
+    pad o1 [expr {$right_edge - 1.0}] [expr {$channel + 1.39}] 2.0 2.0
+
+    select clear
+    save pg_input
+}

@@ -1,0 +1,214 @@
+# pg_core: the regions placed and the wires between them, written to build/layout/pg_core.gds
+# Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pg_core.tcl
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+
+foreach region {network input drive} {
+    source [file join $root layout $region.tcl]
+}
+
+namespace eval core {}
+
+proc core::um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc core::rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
+    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# Wires are centred on their track, 1 um wide unless given
+proc core::hwire {layer x1 x2 y {width 1.0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
+}
+
+proc core::vwire {layer x y1 y2 {width 1.0}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Metal3 to metal4 on a square of the given size
+proc core::via3 {x y {size 1.0}} {
+    set half [expr {$size / 2.0}]
+    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    set inner [expr {$half - 0.1}]
+    rect via3 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
+}
+
+# A region's lower left corner at x y
+proc core::place {cell name x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $name
+    select clear
+}
+
+# Port label on a metal3 square centred at x y
+proc core::pin {net x y} {
+    rect metal3 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    box values [um [expr {$x - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$x + 1.0}]] [um [expr {$y + 1.0}]]
+    label $net FreeSans 0.1 0 0 0 c metal3
+    port make
+}
+
+# Draw the regions, each into its own cell
+draw_pg_network
+draw_pg_input
+draw_pg_second
+draw_pg_output
+draw_pg_miller
+
+load pg_core
+foreach instance [cellname list childinst pg_core] {
+    select cell $instance
+    delete
+}
+box values -2000um -2000um 2000um 2000um
+select area
+delete
+select clear
+
+# Floorplan. The gain network sits at the origin with x and vcm on its right edge, the
+# input stage next to it with inn level with x, then stage 2 and the output stage level
+# with o1 and gn. The Miller arrays sit above the output stage, the out pad of Cm under
+# the out pad of the output stage.
+set network {0.0 0.0}
+set input {126.0 -3.0}
+set second {246.5 25.0}
+set output {266.0 18.0}
+set miller {270.0 92.0}
+
+core::place pg_network xnetwork {*}$network
+core::place pg_input xinput {*}$input
+core::place pg_second xsecond {*}$second
+core::place pg_output xoutput {*}$output
+core::place pg_miller xmiller {*}$miller
+
+# A pad's centre in the core, from its place in a region
+proc at {region x y} {
+    lassign [set ::$region] x0 y0
+    list [expr {$x0 + $x}] [expr {$y0 + $y}]
+}
+
+# Supply rails on metal4 across the whole core, each pad joined by a metal3 strap
+set width 362.0
+set vdd_rail 82.0
+set vss_rail -8.0
+core::hwire metal4 0.0 $width $vdd_rail 4.0
+core::hwire metal4 0.0 $width $vss_rail 4.0
+
+proc strap {x y rail width} {
+    core::vwire metal3 $x $y $rail $width
+    core::via3 $x $rail [expr {$width < 3.6 ? $width : 3.6}]
+}
+
+foreach {region x y size} {
+    network 20.5 74.0 3.0  network 60.5 74.0 3.0  network 98.5 74.0 3.0
+    input 60.5 58.0 4.0  second 3.0 21.5 3.0
+    output 12.0 33.5 3.0  output 48.0 33.5 3.0  output 90.0 33.5 3.0
+} {
+    lassign [at $region $x $y] px py
+    strap $px $py $vdd_rail $size
+}
+foreach {region x y size} {
+    network 20.5 1.0 3.0  network 60.5 1.0 3.0  network 98.5 1.0 3.0
+    input 60.5 2.0 4.0  second 3.0 1.5 3.0
+    output 12.0 1.5 3.0  output 48.0 1.5 3.0  output 90.0 1.5 3.0
+} {
+    lassign [at $region $x $y] px py
+    strap $px $py $vss_rail $size
+}
+
+# x: one straight wire from the mux to the inverting input
+lassign [at network 119.5 38.5] x1 y1
+lassign [at input 1.0 41.5] x2 y2
+core::hwire metal3 $x1 $x2 $y1
+
+# vcm to the non-inverting input, jogging down past x
+lassign [at network 119.5 19.5] x1 y1
+lassign [at input 1.0 38.5] x2 y2
+set jog 123.5
+core::hwire metal3 $x1 $jog $y1
+core::vwire metal3 $jog $y1 $y2
+core::hwire metal3 $jog $x2 $y2
+
+# o1 from the input stage to stage 2, and up to the top plates of Cm1. The rise runs in
+# the gap between the two regions, the run across on metal4 above the vdd rail.
+lassign [at input 116.5 40.0] x1 y1
+lassign [at second 1.0 12.0] x2 y2
+core::hwire metal3 $x1 $x2 $y1
+set o1_rise 245.0
+set over 87.0
+lassign [at miller 46.0 1.5] x3 y3
+core::vwire metal3 $o1_rise $y1 $over
+core::via3 $o1_rise $over
+core::hwire metal4 $o1_rise $x3 $over
+core::via3 $x3 $over
+core::vwire metal3 $x3 $over $y3
+
+# gn from stage 2 to the output stage, and up to the top plate of Cm2
+lassign [at second 12.5 10.5] x1 y1
+lassign [at output 1.0 17.5] x2 y2
+core::hwire metal3 $x1 $x2 $y1
+set gn_rise 263.0
+set over 89.0
+lassign [at miller 8.5 1.5] x3 y3
+core::vwire metal3 $gn_rise $y1 $over
+core::hwire metal3 $gn_rise $x3 $over
+core::vwire metal3 $x3 $over $y3
+
+# out from the output stage to the bottom plates
+lassign [at output 95.0 34.0] x1 y1
+lassign [at miller 91.0 1.5] x2 y2
+core::vwire metal3 $x1 $y1 $y2
+
+# Bias lines from the bottom edge. vbn crosses under vbp on metal4.
+set low -14.0
+set bottom -17.0
+lassign [at output 6.0 1.0] x1 y1
+lassign [at input 22.0 1.0] x2 y2
+core::vwire metal3 $x1 $y1 $low
+core::via3 $x1 $low
+core::hwire metal4 $x1 $x2 $low
+core::via3 $x2 $low
+core::vwire metal3 $x2 $low $y2
+core::vwire metal3 $x2 $low $bottom
+lassign [at output 3.0 1.0] x1 y1
+core::vwire metal3 $x1 $y1 $bottom
+
+# Ports of pg_core, on top-cell metal over the pads and wires
+lassign [at network 1.0 36.5] px py; core::pin in $px $py
+lassign [at network 1.0 19.5] px py; core::pin fb $px $py
+lassign [at network 1.0 54.0] px py; core::pin code0 $px $py
+lassign [at network 1.0 70.0] px py; core::pin code1 $px $py
+core::pin vcm $jog 19.5
+lassign [at output 95.0 19.0] px py; core::pin out $px $py
+lassign [at input 22.0 1.0] px py; core::pin vbn $px $bottom
+lassign [at output 3.0 1.0] px py; core::pin vbp $px $bottom
+foreach {net y} [list vdd $vdd_rail vss $vss_rail] {
+    box values [core::um 1.0] [core::um [expr {$y - 1.0}]] [core::um 3.0] [core::um [expr {$y + 1.0}]]
+    label $net FreeSans 0.1 0 0 0 c metal4
+    port make
+}
+
+# Labelled inner nets, for probing
+foreach {net x y} [list x 122.0 38.5 o1 $o1_rise 60.0 gn $gn_rise 60.0] {
+    box values [core::um $x] [core::um $y] [core::um $x] [core::um $y]
+    label $net FreeSans 0.1 0 0 0 c metal3
+}
+
+select top cell
+save pg_core
+writeall force
+gds write pg_core.gds
+quit -noprompt
