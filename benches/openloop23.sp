@@ -30,12 +30,12 @@ Vdrive o1 held dc 0 ac 1 sin(0 {amplitude} 1meg)
 xbias vdd 0 vbn vbp pg_bias
 xsecond vdd 0 o1 gn pg_second
 xoutput vdd 0 vbn vbp gp gn out pg_output
-Xcm1_1 out o1 sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-Xcm1_2 out o1 sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-Xcm1_3 out o1 sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-Xcm1_4 out o1 sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-Xcm1_5 out o1 sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
-Xcm2_1 out gn sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+Xcm1_1 o1 out sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+Xcm1_2 o1 out sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+Xcm1_3 o1 out sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+Xcm1_4 o1 out sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+Xcm1_5 o1 out sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+Xcm2_1 gn out sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * children of pg_core, which signoff supplies only as a whole
 .include cells/pg_second.spice

@@ -1,10 +1,13 @@
 Design notes
 ============
 
-These notes explain how the first transistor-level cut of pinion-gain works, where it departs
-from the plan, and what went wrong on the way. Every figure names the run that made it. All
-of them are schematic figures (transistors with estimated wire loads, no layout), from
-``signoff run signoff/pinion_gain.toml``, ``signoff sim`` of one bench, or ``make breakdown``.
+These notes explain how pinion-gain works, how its core is drawn, where it departs from the
+plan, and what went wrong on the way. Every figure names the run that made it and says whether
+it is extracted or schematic. "Extracted" means pg_core as Magic's capacitance-only extraction
+of ``build/layout/pg_core.gds`` with pg_bias as a schematic, which is what
+``signoff run signoff/pinion_gain.toml`` simulates. "Schematic" means both cells as SPICE
+netlists without wire loads, as in ``signoff/pg_margins.toml``, ``make breakdown`` and
+``signoff sim ... --schematic``.
 
 Amplifier
 ---------
@@ -27,25 +30,26 @@ floating PMOS/NMOS pair sits between gp and gn, and two translinear diode stacks
 floating pair's gates. The lower PMOS stack diode and the floating PMOS sit in their own
 n-wells tied to their sources, which removes about 0.17 V of body effect at ss_cold.
 
-Cm1 is 8.2 pF (five 28.5 um MIM squares) from out to o1 and Cm2 is 0.55 pF from out to gn.
+Cm1 is 8.2 pF (five 28.5 um MIM squares) from o1 to out and Cm2 is 0.46 pF (one 15 um
+square) from gn to out, each with its top plate on the high-impedance node.
 
-Branch currents from the op bench (``signoff sim ... op``):
+Branch currents from the op bench (``signoff run signoff/pg_margins.toml``, schematic):
 
-=================  ========  =========  ========
-Branch (uA)        tt        ss_cold    ff_hot
-=================  ========  =========  ========
-Input tail         327       277        402
-Stage 2            61        48         81
-Top source         60        48         80
-Output quiescent   265       178        381
-Bias reference     20.0      15.7       26.8
-Supply (mA)        0.81      0.63       1.07
-=================  ========  =========  ========
+=================  ======  =======  ======  ======  =======
+Branch (uA)        tt      ss_cold  ff_hot  ss_hot  ff_cold
+=================  ======  =======  ======  ======  =======
+Input tail         327     277      402     301     371
+Stage 2            61      48       81      58      67
+Top source         60      48       80      57      66
+Output quiescent   265     178      381     232     320
+Bias reference     20.0    15.7     26.8    19.0    22.1
+Supply (mA)        0.81    0.63     1.07    0.74    0.93
+=================  ======  =======  ======  ======  =======
 
-Loop crossover from the loop bench is 9.7 MHz at tt for code 3 (8.1 MHz at ss_cold, 11.9 MHz
-at ff_hot), and 7.5 MHz for code 0. Code 3 crosses higher because the 200 ohm source lowers
-its noise gain, while the shunts hold code 0 at exactly 9. The worst phase margin is 67.9
-degrees at ff_hot, code 3.
+The loop bench (extracted) crosses over at 9.3 MHz at tt for code 3 and at 7.2 MHz for code 0.
+Code 3 crosses higher because the 200 ohm source lowers its noise gain, while the shunts hold
+code 0 at exactly 9. The crossover of code 3 runs from 6.5 MHz at ss_hot to 13.5 MHz at
+ff_cold, and the worst phase margin is 65.7 degrees at ff_cold, code 3.
 
 Bias
 ----
@@ -62,7 +66,9 @@ The start-up circuit is an always-on pull-up of two pfet_01v8 0.42/20 devices in
 core runs. While that node is high, XMstart pulls current out of vbp into vbn. Once running,
 its gate sits about 0.5 V below its source and it carries nothing measurable. The startup
 bench shows the bias settled before the end of the 10 us ramp at every corner, and settled
-0.05 to 0.25 us after release from the zero-current state.
+0.05 to 0.26 us after release from the zero-current state. The bench takes its reference
+current from a third run in the same deck, in which vbn and vbp are held near their on-state
+voltages until 2 us and then let go, so the check holds at any corner, temperature and supply.
 
 Gain network
 ------------
@@ -79,19 +85,22 @@ raises the noise gain. With the plan's 250 ohm mux this gave a noise gain of 9.4
 We made each shunt switch a scaled copy of the mux switch, so it raises its shunt by the same
 share as the mux and tracks it over corners. The rule that a shunt switch stays under 10% of
 its shunt then caps the mux at about 140 ohm at ss_cold, so the mux NMOS devices are 180 um
-wide. The op bench reads 124 ohm for the mux and 8.8% for the larger shunt switch at ss_cold.
+wide. The shunt switches are 120 um (shunt A) and 240 um (shunt B), sized at the crossing
+with slow transistors and low resistors, where the unit is smallest (see Corners and
+crossings). The op bench reads 124 ohm for the mux and 6.6% for the larger shunt switch at
+ss_cold.
 
 The price is 1.1 to 1.5 pF on x, which lags the feedback factor by about 7 degrees at 10 MHz
 at code 3. That is why code 3 has the lowest phase margin.
 
-The unit resistor reads 370 ohm at ff_hot and 468 ohm at ss_cold (op bench). The plan's 400 to
+The unit resistor reads 353 ohm at ff_cold and 490 ohm at ss_hot (op bench). The plan's 400 to
 480 ohm window can't be held by any length, because the kit's corner spread and temperature
 coefficient are wider than that.
 
 Noise
 -----
 
-``make breakdown`` refers each device's output noise to the source, at 1 MHz, code 3 and 85 C
+``make breakdown`` (schematic) refers each device's output noise to the source, at 1 MHz, code 3 and 85 C
 (nV/rtHz):
 
 ======================  =======  =====================
@@ -117,8 +126,8 @@ model, which still leaves 2.2 nV/rtHz of margin at the worst corner.
 Distortion
 ----------
 
-The thd bench at code 3, 1 MHz and 0.8 Vpp reads -83.8 dBc at tt (second harmonic -84.4,
-third -92.7), -78.5 dBc at ss_cold and -91.6 dBc at ff_hot.
+The thd bench (extracted) at code 3, 1 MHz and 0.8 Vpp reads -85.1 dBc at tt (second harmonic
+-86.2, third -91.3), -79.3 dBc at ss_cold and -94.8 dBc at ff_hot.
 
 Two open-loop benches from ``make breakdown`` show where the distortion is made, each at
 0.8 Vpp and 1 MHz into the real load (2 pF and the network), with a 0.2 Hz servo setting the dc
@@ -132,24 +141,124 @@ level:
 ==========================  =======================  =======================
 THD (HD2, HD3) in dBc       tt                       ss_cold
 ==========================  =======================  =======================
-Stages 2 and 3              -45.3 (-45.3, -69.5)     -42.6 (-42.7, -65.3)
-Whole opamp, open loop      -46.1 (-49.5, -53.2)     -47.8 (-51.1, -57.8)
-Closed loop, thd bench      -83.8 (-84.4, -92.7)     -78.5 (-79.3, -86.4)
+Stages 2 and 3              -45.0 (-45.0, -68.9)     -42.5 (-42.5, -65.9)
+Whole opamp, open loop      -46.2 (-49.6, -53.2)     -48.0 (-51.3, -57.8)
+Closed loop, thd bench      -85.1 (-86.2, -91.3)     -79.3 (-80.7, -85.0)
 ==========================  =======================  =======================
 
-Stages 2 and 3 meet the plan's -42 dBc at ss_cold with 0.6 dB to spare, and the distortion
-there is almost all second harmonic. Closed loop, the row has 28 dB of margin at ss_cold.
+Stages 2 and 3 meet the plan's -42 dBc at ss_cold with 0.5 dB to spare, and the distortion
+there is almost all second harmonic. Closed loop (extracted), the row has 29 dB of margin at
+ss_cold. The open-loop rows are schematic runs.
 
-Where the first cut departs from the plan
------------------------------------------
+Layout
+------
+
+``make layout`` runs ``layout/pg_core.tcl`` in Magic. It draws three regions, each a cell of
+its own from the kit's device generators, and then places them and draws the wires between
+them on fixed tracks. Inside a region the wiring is local interconnect, metal 1 and metal 2.
+Between regions it is metal 3, with the supply rails and two crossings on metal 4. Every net
+that leaves a region ends on a labelled metal-3 pad.
+
+.. image:: pg_core_layout.png
+
+From the left (``make layout_png``):
+
+* ``layout/network.tcl`` (cell pg_network, 120.5 x 75 um). The 30 res_high_po units sit in
+  three rows of ten, all drawn alike and in the same direction, with a dummy unit at each end
+  of every row. Rows 0 and 2 are point reflections of each other and row 1 is its own mirror,
+  so the units of every segment pair up about the array's centre and a linear gradient moves
+  every tap ratio alike. The two segments with an odd unit count (t0 to fb, shunt A) put their
+  odd unit in the two centre places. The tap mux and the shunt switches stand in three
+  columns between the array and the right edge, so x is one metal-1 track from the shunt
+  units through the mux to its pad, which faces the inverting input.
+* ``layout/input.tcl`` (cell pg_input, 117.5 x 60 um). The pair is eight groups of 28 fingers
+  of 5 um, ABBA over BAAB, with two-finger dummies at each row end and a p+ ring around it. The
+  lower row is turned upside down so that both rows bring their gates to one channel, where
+  the inn and inp tracks run out to the left. The tail (59 fingers of 10 um and one diode
+  finger, sharing one gate plate) sits below the pair, and the PMOS mirror above it, its two
+  devices interdigitated finger by finger in one well.
+* ``layout/drive.tcl`` (cells pg_second, pg_output and pg_miller). Each transistor cell has a
+  PMOS row under vdd and an NMOS row over vss. The floating PMOS (well on gp) and the lower
+  PMOS stack diode (well on pm) each have a well and tie of their own. The output devices sit
+  next to the out pad. pg_miller holds the five Cm1 squares on three columns over two rows and
+  Cm2 under the first column, all bottom plates in one metal-3 sheet on out, and sits above the
+  output stage with its out pad under the output stage's top out pad.
+
+Magic's full DRC and the kit's KLayout deck are clean, and LVS matches the schematic
+(``signoff run signoff/pg_core.toml``). The core is 64,500 um2. The extraction holds 2,618 fF
+of wiring capacitance (signoff's ``pg_core.wiring_fF``). Per net, from
+``signoff extract signoff/pg_core.toml pg_core``:
+
+========  ========  =================================================================
+Net       Total     Where most of it is
+========  ========  =================================================================
+x         206 fF    the mux track and the wire to the pair, spread over many neighbours
+o1        578 fF    374 fF to out, from the top-plate bus over the Cm1 sheet
+gn        78 fF     29 fF to out, 27 fF to vss
+gp        74 fF     mostly the floating PMOS's well on gp
+out       544 fF    374 fF to o1 (above), 111 fF to vss from the bottom-plate sheet
+========  ========  =================================================================
+
+The 374 fF between o1 and out adds 4.5% to Cm1 and lowers the gain-bandwidth by as much. The
+x node adds 0.2 pF to the 1.1 to 1.5 pF of the mux devices, against the 20 fF first estimated.
+
+Schematic against extracted
+---------------------------
+
+Each row at its worst corner, on the schematic without wire loads
+(``signoff sim signoff/pinion_gain.toml BENCH --schematic --corner C``) and extracted
+(``signoff run signoff/pinion_gain.toml``). Both runs have Cm2 at 0.46 pF.
+
+=========================  =========  ==========  ==========
+Row                        Corner     Schematic   Extracted
+=========================  =========  ==========  ==========
+Gain error, code 3 (dB)    ff_cold    0.0572      0.0572
+Bandwidth (MHz)            ss_hot     7.48        7.34
+Phase margin (deg)         ff_cold    67.2        65.7
+THD (dBc)                  ss_cold    -78.7       -79.3
+Noise at 85 C (nV/rtHz)    ss_cold    7.78        7.80
+Power (mW)                 tt         1.461       1.461
+Start-up (us)              ss_cold    0.252       0.256
+Function (dB)              ff_cold    18.057      18.057
+=========================  =========  ==========  ==========
+
+The layout costs 2% of bandwidth and 1.5 degrees of phase margin. The first is mostly the
+o1-to-out coupling above. The second comes from the capacitance added on x, d1 and gp; we did
+not split it further. The extracted THD is 0.6 dB better than the schematic's at ss_cold.
+
+Corners and crossings
+---------------------
+
+Every row runs at five corners. ss_hot has the lowest bandwidth and ff_cold the lowest phase
+margin, because the pair runs in weak inversion, where gm is I/(n kT/q), while the tail follows
+the bias reference, which rises only 21% from -20 C to 85 C at ss (15.7 to 19.0 uA). The
+tail itself rises only 9% (277 to 301 uA), because its 11/4 um copy of vbn loses ratio with
+temperature against the 1 um diode. So gm1 falls by about a quarter from cold to hot.
+
+The bandwidth stretch row (8 MHz) misses at ss_hot, 7.34 MHz extracted. Mending it needs a
+tail that rises with absolute temperature. We tried a deeper weak-inversion bias core (twice the
+width in both core devices): the tail still rose only 8% from ss_cold to ss_hot, because the
+L = 4 um copy sets its temperature dependence, and every branch current halved. A tail that
+tracks the pair's gm needs a PTAT reference of its own into pg_input, which is a new port on
+the drawn core, so the row is left as a missed stretch row. The phase margin at ff_cold would
+improve with such a tail, not fall.
+
+``make crossings`` runs each bench once at six crossings that the five corners leave out.
+Every row of the specification is met there. The results and the one miss (the project's own
+headroom margin at ss with low resistors, 36.5 mV against 50 mV) are in ``crossings.rst``.
+
+Where the design departs from the plan
+--------------------------------------
 
 * The bias draws 45.2 uA at tt rather than 40 uA, for the cascodes (see Bias).
 * The output stage idles at 265 uA at tt rather than 250 uA, so that ss_cold keeps 178 uA
   (at least 170 uA).
 * The whole IP draws 0.81 mA at tt (1.46 mW from the power bench), 10 uA over the 0.8 mA
   budget and well inside the 2.5 mW limit.
-* Cm1 is 8.2 pF and Cm2 0.55 pF, against about 9 pF and 1 pF in the plan.
+* Cm1 is 8.2 pF and Cm2 0.46 pF, against about 9 pF and 1 pF in the plan.
 * The mux is about 124 ohm at ss_cold rather than up to 250 ohm (see Gain network).
+* The extracted phase margin is 65.7 degrees at ff_cold and 65.2 degrees at the crossing with
+  slow transistors and low passives (``crossings.rst``), just over the 65-degree budget.
 
 Design failures met on the way
 ------------------------------
@@ -193,6 +302,21 @@ Each entry gives what failed, why, and what fixed it.
   unlimited gain of 100, which let Newton settle on a state with both stages off. The
   operating-point check of the figures script refused the run. The servo is now limited to
   0.4 V around vcm.
+* The startup figure read 999 at ss and 85 C and at ff and -20 C, where the bias starts
+  cleanly, and stopped with an error at a new corner. It compared the final current with
+  constants keyed by corner name. The reference now comes from an on-state run in the same
+  deck.
+* The larger shunt switch reached 11.7% of its shunt at the crossing with slow transistors,
+  -20 C and low resistors, where the unit is 352 ohm. Both shunt switches were widened by a
+  third.
+* Phase margin fell from 66.2 to 64.7 degrees at ff_cold, code 3, once the extracted core
+  replaced the schematic (Cm2 at 0.55 pF). On the schematic, a 22% smaller Cm2 gave 1.3
+  degrees for 2.3% of bandwidth at ss_hot, and a 5% larger Cm1 gave 1.1 degrees for 6.4%. Cm2
+  went to a 15 um square (0.46 pF), which gave 65.7 degrees extracted for 1.9% of bandwidth
+  (7.48 to 7.34 MHz at ss_hot).
+* The first Miller capacitors were written with the top plate on out. The kit's netgen setup
+  does not permute a MIM's pins, so LVS would have failed on all six units. The schematic now
+  lists o1 and gn first, and the layout puts the metal-3 bottom plates on out.
 * A deck that instanced pg_amp directly found no subcircuit. signoff supplies only the listed
   cells (pg_bias, pg_core), so a deck that uses a child of pg_core includes its files itself.
 

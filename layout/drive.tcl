@@ -552,7 +552,7 @@ proc draw_pg_miller {} {
     drive::fresh pg_miller
 
     set big 28.5
-    set small 16.4
+    set small 15.0
     set plate [expr {$big + 1.86}]
     set step [expr {$plate + 1.0}]
     set base 4.5

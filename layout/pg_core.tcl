@@ -162,7 +162,7 @@ lassign [at output 1.0 17.5] x2 y2
 core::hwire metal3 $x1 $x2 $y1
 set gn_rise 263.0
 set over 89.0
-lassign [at miller 8.5 1.5] x3 y3
+lassign [at miller 7.5 1.5] x3 y3
 core::vwire metal3 $gn_rise $y1 $over
 core::hwire metal3 $gn_rise $x3 $over
 core::vwire metal3 $x3 $over $y3
