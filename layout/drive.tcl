@@ -1,5 +1,7 @@
 # Second stage, output stage and Miller capacitor arrays of the pinion-gain opamp
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval drive {
     # Channel track pitch and rail height (um)
     variable pitch 0.8
@@ -8,16 +10,9 @@ namespace eval drive {
 
 # Geometry helpers
 
-proc drive::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc drive::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} drive::um {} draw::um
+interp alias {} drive::rect {} draw::rect
+interp alias {} drive::fresh {} draw::fresh
 
 proc drive::hwire {layer x1 x2 y {width 0.4}} {
     set half [expr {$width / 2.0}]
@@ -255,15 +250,6 @@ proc drive::finish {cell} {
     }
 }
 
-# Start a cell from nothing, even when an older copy is on disk
-proc drive::fresh {cell} {
-    load $cell
-    box values -2000um -2000um 2000um 2000um
-    select area
-    delete
-    select clear
-    box values 0um 0um 0um 0um
-}
 
 # Second stage
 

@@ -1,17 +1,13 @@
 # Input stage of the pinion-gain opamp
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval pg_input {}
 
 # Geometry helpers
 
-proc pg_input::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc pg_input::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} pg_input::um {} draw::um
+interp alias {} pg_input::rect {} draw::rect
 
 # Via1 over a box, both metals 0.03 um past it on every side
 proc pg_input::via1 {x1 y1 x2 y2} {
@@ -121,17 +117,7 @@ proc draw_pg_input {} {
 }
 
 proc pg_input::draw {} {
-    # Instances of an earlier run must go one by one, because select area
-    # leaves them in place and gencell would then edit them.
-    load pg_input
-    foreach instance [cellname list childinst pg_input] {
-        select cell $instance
-        delete
-    }
-    box values -1000um -1000um 1000um 1000um
-    select area
-    delete
-    select clear
+    draw::fresh pg_input
 
     # Outline
     # Everything is mirrored about the pair's centre line except the

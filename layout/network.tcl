@@ -1,5 +1,7 @@
 # Gain network region (cell pg_network): res_high_po string, tap mux and shunt switches
 
+source [file join [file dirname [info script]] draw.tcl]
+
 namespace eval pg_network {
     # Wiring: metal1 tracks run along x in the channels between device rows, metal2
     # stubs run along y from a device terminal to its net's track. Rows are numbered
@@ -160,14 +162,8 @@ namespace eval pg_network {
 
 # Drawing primitives, in microns
 
-proc pg_network::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc pg_network::rect {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} pg_network::um {} draw::um
+interp alias {} pg_network::rect {} draw::rect
 
 proc pg_network::square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
@@ -220,18 +216,7 @@ proc draw_pg_network {} {
     set saved_units [units]
     units microns
 
-    # Start from an empty cell, never from a stale pg_network.mag on disk
-    if {"pg_network" ni [cellname list allcells]} {
-        cellname create pg_network
-    }
-    load pg_network
-    foreach instance [cellname list childinst pg_network] {
-        select cell $instance
-        delete
-    }
-    select top cell
-    select area
-    delete
+    draw::fresh pg_network
 
     # Floorplan along x
     set unit_pitch 6.21

@@ -6,22 +6,15 @@ set out [file join $root build layout]
 file mkdir $out
 cd $out
 
+source [file join $root layout draw.tcl]
 foreach region {network input drive} {
     source [file join $root layout $region.tcl]
 }
 
 namespace eval core {}
 
-proc core::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
+interp alias {} core::um {} draw::um
+interp alias {} core::rect {} draw::rect
 
 # Wires are centred on their track, 1 um wide unless given
 proc core::hwire {layer x1 x2 y {width 1.0}} {
@@ -68,15 +61,7 @@ draw_pg_second
 draw_pg_output
 draw_pg_miller
 
-load pg_core
-foreach instance [cellname list childinst pg_core] {
-    select cell $instance
-    delete
-}
-box values -2000um -2000um 2000um 2000um
-select area
-delete
-select clear
+draw::fresh pg_core
 
 # Floorplan. The gain network sits at the origin with x and vcm on its right edge, the
 # input stage next to it with inn level with x, then stage 2 and the output stage level
