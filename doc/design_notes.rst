@@ -168,7 +168,9 @@ From the left (``make layout_png``):
   of every row. Rows 0 and 2 are point reflections of each other and row 1 is its own mirror,
   so the units of every segment pair up about the array's centre and a linear gradient moves
   every tap ratio alike. The two segments with an odd unit count (t0 to fb, shunt A) put their
-  odd unit in the two centre places. The tap mux and the shunt switches stand in three
+  odd unit in the two centre places. Weighted by how much each unit moves its segment's
+  resistance, three segments (in to t3, t3 to t2 and shunt B) still sit 5 to 7 um off the
+  centre, which is about 0.006 dB of gain error for a gradient of 1e-4 per um. The tap mux and the shunt switches stand in three
   columns between the array and the right edge, so x is one metal-1 track from the shunt
   units through the mux to its pad, which faces the inverting input.
 * ``layout/input.tcl`` (cell pg_input, 117.5 x 60 um). The pair is eight groups of 28 fingers
@@ -176,7 +178,9 @@ From the left (``make layout_png``):
   lower row is turned upside down so that both rows bring their gates to one channel, where
   the inn and inp tracks run out to the left. The tail (59 fingers of 10 um and one diode
   finger, sharing one gate plate) sits below the pair, and the PMOS mirror above it, its two
-  devices interdigitated finger by finger in one well.
+  devices interdigitated finger by finger in one well. The d1 and o1 buses are mirror
+  images, but d1 also carries the mirror's gate bar, so it has 195 fF of wiring against
+  176 fF on o1 (``signoff extract`` of the region).
 * ``layout/drive.tcl`` (cells pg_second, pg_output and pg_miller). Each transistor cell has a
   PMOS row under vdd and an NMOS row over vss. The floating PMOS (well on gp) and the lower
   PMOS stack diode (well on pm) each have a well and tie of their own. The output devices sit
