@@ -59,7 +59,7 @@ source resistor, 20 uA in each branch at tt. We added a cascode to each side of 
 with its own small bias leg. Without them the two branches differed by up to 10% at the
 corners and the vbn branch moved 17% between 1.62 V and 1.98 V. With them the branches match
 within 1% and move 1% over the supply range. The cost is 5 uA: the cell draws 45.2 uA at tt
-instead of the planned 40 uA.
+(startup bench, schematic) instead of the planned 40 uA.
 
 The start-up circuit is an always-on pull-up of two pfet_01v8 0.42/20 devices in series
 (0.15 to 0.42 uA over the corners) into a node that a small sense device pulls low once the
@@ -75,10 +75,10 @@ Gain network
 
 The string has 23 identical res_high_po units (5.73 um wide, l = 6.13 um, 420 ohm at tt),
 grouped as 5/3, 4/3, 2, 5/2 and 15/2 units, so the gains are exactly 1, 2, 4 and 8 with the
-heads included. The gain bench reads -0.008, +0.014, +0.035 and +0.057 dB of error at tt for
-codes 0 to 3, against the nominal 0, +0.02, +0.04 and +0.06 dB of the construction. Over the
-30 mismatch samples of ``signoff run`` the code-3 error has a mean of 0.065 dB and a sigma of
-0.029 dB.
+heads included. The gain bench (extracted, ``signoff run signoff/pinion_gain.toml``) reads
+-0.008, +0.014, +0.035 and +0.057 dB of error at tt for codes 0 to 3, against the nominal 0,
++0.02, +0.04 and +0.06 dB of the construction. Over the 30 mismatch samples of the same run the
+code-3 error has a mean of 0.048 dB and a sigma of 0.034 dB.
 
 The shunts hang on x behind the tap mux, so the mux resistance sits in series with them and
 raises the noise gain. With the plan's 250 ohm mux this gave a noise gain of 9.46 at ss_cold.
