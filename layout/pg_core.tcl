@@ -38,6 +38,15 @@ proc core::via3 {x y {size 1.0}} {
     rect via3 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
 }
 
+# Metal3 up or down from x1 y1 to a metal4 run at y, across to x2, and metal3 on to x2 y2
+proc core::bridge {x1 y1 x2 y2 y} {
+    vwire metal3 $x1 $y1 $y
+    via3 $x1 $y
+    hwire metal4 $x1 $x2 $y
+    via3 $x2 $y
+    vwire metal3 $x2 $y $y2
+}
+
 # A region's lower left corner at x y
 proc core::place {cell name x y} {
     box values [um $x] [um $y] [um $x] [um $y]
@@ -133,13 +142,8 @@ lassign [at input 116.5 40.0] x1 y1
 lassign [at second 1.0 12.0] x2 y2
 core::hwire metal3 $x1 $x2 $y1
 set o1_rise 245.0
-set over 87.0
 lassign [at miller 46.0 1.5] x3 y3
-core::vwire metal3 $o1_rise $y1 $over
-core::via3 $o1_rise $over
-core::hwire metal4 $o1_rise $x3 $over
-core::via3 $x3 $over
-core::vwire metal3 $x3 $over $y3
+core::bridge $o1_rise $y1 $x3 $y3 87.0
 
 # gn from stage 2 to the output stage, and up to the top plate of Cm2
 lassign [at second 12.5 10.5] x1 y1
@@ -162,11 +166,7 @@ set low -14.0
 set bottom -17.0
 lassign [at output 6.0 1.0] x1 y1
 lassign [at input 22.0 1.0] x2 y2
-core::vwire metal3 $x1 $y1 $low
-core::via3 $x1 $low
-core::hwire metal4 $x1 $x2 $low
-core::via3 $x2 $low
-core::vwire metal3 $x2 $low $y2
+core::bridge $x1 $y1 $x2 $y2 $low
 core::vwire metal3 $x2 $low $bottom
 lassign [at output 3.0 1.0] x1 y1
 core::vwire metal3 $x1 $y1 $bottom
