@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/pinion_gain.toml
 
-.PHONY: all layout layout_png sim breakdown crossings unit test signoff clean
+.PHONY: all layout layout_png sim breakdown crossings datasheet unit test signoff clean
 
 all: test
 
@@ -50,6 +50,41 @@ crossings:
 	    $(SIGNOFF) sim crossings/pg_margins.toml op --corner $$corner --samples 0 \
 	        || echo "== op at $$corner: exit $$?"; \
 	done 2>&1 | tee build/crossings/crossings.log
+
+# Datasheet curves and tables from fresh runs: both whole runs, the datasheet benches at their
+# corners, then the data files, doc/plots/*.png, doc/characteristics.rst and the README's results.
+# A whole run that ends SIGNOFF FAIL (exit 1) still goes on, because the tables list every miss;
+# a missing figure stops doc/tables.tcl.
+DATASHEET := build/datasheet
+DATASHEET_CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
+THD_FREQUENCIES := 1e5,2e5,5e5,1e6,2e6,3e6
+THD_LEVELS := 0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6
+TRANSISTOR_PLOTS := response loop noise psrr thd_frequency
+MODEL_PLOTS := thd_level step clipping
+SIM_JOBS ?= 2
+
+datasheet:
+	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not installed (Debian package gnuplot-nox draws the curves)"; exit 1; }
+	$(MAKE) layout_png
+	rm -rf $(DATASHEET)
+	$(SIGNOFF) run $(MAIN) || test $$? -eq 1
+	$(SIGNOFF) run signoff/pg_margins.toml || test $$? -eq 1
+	$(SIGNOFF) sim $(MAIN) response --corner $(DATASHEET_CORNERS) --at code=0,1,2,3 -j $(SIM_JOBS) --out $(DATASHEET)/runs/response
+	$(SIGNOFF) sim $(MAIN) psrr --corner $(DATASHEET_CORNERS) -j $(SIM_JOBS) --out $(DATASHEET)/runs/psrr
+	$(SIGNOFF) sim $(MAIN) noise_curve --corner tt --at temp=27,85 -j $(SIM_JOBS) --out $(DATASHEET)/runs/noise_curve
+	$(SIGNOFF) sim $(MAIN) thd_sweep --corner tt --at frequency=$(THD_FREQUENCIES) --at level=0.8 -j $(SIM_JOBS) --out $(DATASHEET)/runs/thd_frequency
+	$(SIGNOFF) sim $(MAIN) thd_sweep --corner tt --at frequency=1e6 --at level=$(THD_LEVELS) -j $(SIM_JOBS) --out $(DATASHEET)/runs/thd_level
+	tclsh doc/plots/curves.tcl transistor $(DATASHEET_CORNERS) $(THD_FREQUENCIES) $(THD_LEVELS)
+	@for plot in $(TRANSISTOR_PLOTS); do \
+	    echo "gnuplot doc/plots/$$plot.gp"; \
+	    gnuplot doc/plots/$$plot.gp && tclsh doc/plots/curves.tcl tag doc/plots/$$plot.png doc/plots/$$plot.gp || exit 1; \
+	done
+	tclsh doc/tables.tcl
+	tclsh doc/plots/curves.tcl model
+	@for plot in $(MODEL_PLOTS); do \
+	    echo "gnuplot doc/plots/$$plot.gp"; \
+	    gnuplot doc/plots/$$plot.gp && tclsh doc/plots/curves.tcl tag doc/plots/$$plot.png doc/plots/$$plot.gp || exit 1; \
+	done
 
 # Tests of the project's own measurements
 unit:

@@ -208,6 +208,119 @@ proc bench_function {} {
     figure gain_db [measure::db $ratio]
 }
 
+# Datasheet benches
+
+# The row of a swept table at frequency f, found to 1 ppm.
+proc row_at {rows f} {
+    foreach row $rows {
+        if {abs([lindex $row 0] - $f) <= 1e-6*$f} {
+            return $row
+        }
+    }
+    error "no point at [format %g $f] Hz"
+}
+
+proc write_curve {name rows} {
+    measure::write_table [file join $::folder $name] $rows %.8g
+}
+
+# Gain from the pin and from the source, and the input resistance, at 100 kHz. point.data holds
+# v(out) v(in) v(src) i(vsource), and i(vsource) is minus the current into the in pin.
+proc bench_response {} {
+    check_operating_point
+    set points [table point.data 12]
+    if {[llength $points] != 1} {
+        error "point.data must hold the one point at 100 kHz"
+    }
+    lassign [row_at $points 1e5] f out_re out_im f1 in_re in_im f2 src_re src_im f3 current_re current_im
+    if {$f != $f1 || $f != $f2 || $f != $f3} {
+        error "point.data holds more than one frequency"
+    }
+    set out [list $out_re $out_im]
+    set in [list $in_re $in_im]
+    set into_pin [list [expr {-$current_re}] [expr {-$current_im}]]
+    set impedance [measure::cdiv $in $into_pin]
+    if {[lindex $impedance 0] <= 0.0} {
+        error "input resistance is not positive: [lindex $impedance 0] ohm"
+    }
+    figure gain_pin_db [measure::db [measure::cabs [measure::cdiv $out $in]]]
+    figure gain_source_db [measure::db [measure::cabs [measure::cdiv $out [list $src_re $src_im]]]]
+    figure rin_kohm [expr {[measure::cabs $impedance]/1e3}]
+
+    set rows [table response.data 6]
+    figure f3db_mhz [measure::f3db_mhz $rows]
+    write_curve response_curve.data [lmap point [measure::ac_ratio $rows] {
+        list [lindex $point 0] [measure::db [measure::cabs [lindex $point 1]]]
+    }]
+}
+
+# Supply rejection referred to the input: the gain from the in pin over the gain from vdd, in dB.
+# Both tables are rows of {f out ref}, as measure::ac_ratio reads them.
+proc psrr_curve {supply_rows signal_rows} {
+    if {[llength $supply_rows] != [llength $signal_rows]} {
+        error "the supply and signal sweeps differ in length"
+    }
+    set curve {}
+    foreach supply [measure::ac_ratio $supply_rows] signal [measure::ac_ratio $signal_rows] {
+        lassign $supply f supply_gain
+        lassign $signal f_signal signal_gain
+        if {$f != $f_signal} {
+            error "the supply and signal sweeps differ at $f and $f_signal Hz"
+        }
+        lappend curve [list $f [expr {[measure::db [measure::cabs $signal_gain]]
+            - [measure::db [measure::cabs $supply_gain]]}]]
+    }
+    return $curve
+}
+
+proc bench_psrr {} {
+    check_operating_point
+    set curve [psrr_curve [table psrr_supply.data 6] [table psrr_signal.data 6]]
+    foreach {name f} {psrr_10khz_db 1e4 psrr_100khz_db 1e5 psrr_1mhz_db 1e6 psrr_10mhz_db 1e7} {
+        figure $name [lindex [row_at $curve $f] 1]
+    }
+    write_curve psrr_curve.data $curve
+}
+
+proc bench_noise_curve {} {
+    check_operating_point
+    set rows [table noise_curve.data 2]
+    set curve {}
+    foreach row $rows {
+        lassign $row f density
+        if {$density <= 0.0} {
+            error "noise density is not positive at $f Hz: $density"
+        }
+        lappend curve [list $f [expr {$density*1e9}]]
+    }
+    foreach {name f} {en_10khz_nv 1e4 en_100khz_nv 1e5 en_1mhz_nv 1e6 en_10mhz_nv 1e7} {
+        figure $name [lindex [row_at $curve $f] 1]
+    }
+    write_curve noise_curve_nv.data $curve
+}
+
+# THD of the last four of eight periods, at the tone and level that the deck wrote to tone.txt.
+proc bench_thd_sweep {} {
+    check_operating_point
+    array set tone [measure::read_printed [file join $::folder tone.txt]]
+    foreach name {tone_hz level_vpp} {
+        if {![info exists tone($name)]} {
+            error "tone.txt has no $name"
+        }
+    }
+    set f0 $tone(tone_hz)
+    if {$f0 <= 0.0} {
+        error "tone frequency is not positive: $f0"
+    }
+    set rows [table thd.data 2]
+    lassign [measure::harmonic_levels $rows $f0 4 3] second third
+    figure frequency_mhz [expr {$f0/1e6}]
+    figure out_vpp [expr {2.0*[measure::tone_amplitude $rows $f0 4]}]
+    figure hd2_dbc $second
+    figure hd3_dbc $third
+    figure thd_dbc [measure::thd_dbc $rows $f0 4]
+}
+
 set bench [lindex $argv 0]
 if {[llength $argv] > 1} {
     set folder [lindex $argv 1]

@@ -17,6 +17,20 @@ proc measure::read_text {path} {
     return $text
 }
 
+# True for a number that is neither NaN nor infinite
+proc measure::finite {text} {
+    expr {[string is double -strict $text] && ![string match -nocase *nan* $text]
+        && ![string match -nocase *inf* $text]}
+}
+
+proc measure::write_table {path rows {format %.10g}} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join [lmap value $row {format $format $value}] " "]
+    }
+    close $channel
+}
+
 # One row of numbers a line, exactly ncols of them. wrdata pads with spaces.
 proc measure::read_table {path ncols} {
     set rows {}

@@ -251,6 +251,103 @@ improve with such a tail, not fall.
 Every row of the specification is met there. The results and the one miss (the project's own
 headroom margin at ss with low resistors, 36.5 mV against 50 mV) are in ``crossings.rst``.
 
+Model
+-----
+
+``model/pinion_gain_model.sv`` is the real-number model that an integrator simulates in place
+of the transistors. The network sums vin and vout at x with the coefficients a_k and b_k of the
+code, the opamp is a gain A0 about vcm followed by two poles, the second pole's rate is held
+within the slew limits, and the output stops at the clip levels. It updates every 100 ps with
+an exact exponential step for each pole. That step leads the continuous pole by half a step,
+while x sees the previous step's vout, so the two cancel to within 0.01 degrees of loop phase
+up to 50 MHz. It runs unchanged in Icarus and Verilator, which give the same bandwidth to
+about 1e-15.
+
+Two details differ from the plain equations. The clip acts on the first pole's state rather
+than on vout, because clipping vout alone lets y1 wind up to A0 times the error, and the model
+then took 2 us to leave a 1 us overload against 87 ns now. vout stays between the clip levels
+just the same, since y2 only moves part of the way towards y1 on each step. The states start at
+vcm, so a run begins at the quiescent point.
+
+``benches/model.tcl`` is the command bench ``model``. At each corner it runs four decks on
+pg_core's own ports, pg_core being the extracted subcircuit and pg_bias the schematic:
+
+* The loop gain at code 3 by Middlebrook injection between out and fb, with ``in`` held at
+  vcm by an ideal source, from 1 Hz to 1 GHz. T0 = A0 b_3 is its first point.
+* a_k and b_k of every code from two 1 Hz small-signal runs of the closed loop with x
+  observed, one driving the input and one a source in series between out and fb. In closed
+  loop x hardly moves, so a DC difference would be limited by the solver's tolerance. a_k/b_k
+  comes out at 1, 2, 4 and 8 and agrees with the transistors' closed-loop gain within 0.06%,
+  and 1/b_k is 9.00 to 9.05.
+* The slew limits from a 1 V output step at code 0, as the steepest slope on each edge. A
+  step half as large is 1.4 to 1.7 times less steep, not 2, so the output partly slews.
+* The clip levels from a DC sweep of the input at code 3, far beyond the linear range.
+
+It then writes ``model_params.svh``, builds the model in both simulators in its own run folder,
+finds the model's -3 dB frequency at code 3 by sine tones referred to a 100 kHz tone, runs the
+bandwidth deck on the same netlist and prints the larger error as ``bw_error_pct``.
+
+w1 and w2 make the two-pole loop equal to the measured one, in magnitude and phase, where
+|T| = 1/sqrt(2). The nested-Miller loop keeps falling at about 20 dB a decade up to 80 MHz
+while its phase drops from -95 to -150 degrees between 3 and 30 MHz, because its second and
+third poles form a complex pair near 60 MHz. No two-pole loop follows both, and the closed
+loop's -3 dB point is decided where |1 + T| is about sqrt(2) |T|, which for margins of 70 to 75
+degrees lies near |T| = 0.7. The fit went through three attempts, each run at every corner
+with the model bench (extracted pg_core):
+
+1. w1 at the -3 dB point of |T| and w2 from the phase at the unity crossing, as first planned.
+   The model crossed unity 3.2 to 4.7% below the measured loop at every corner, so it was not
+   carried further.
+2. w1 and w2 solved together at the unity crossing (magnitude 1 and the measured phase).
+   Errors of 6.6, 5.8, 8.3, 4.3 and 10.5% at tt, ss_cold, ff_hot, ss_hot and ff_cold, so the
+   row failed at ff_cold. The model's closed loop fell low in every case, because its |T|
+   drops below the measured one above the crossing (0.8 dB low at 14 MHz at tt).
+3. The same solution at |T| = 1/sqrt(2). This is the committed fit.
+
+The closed loop computed from the measured T alone, -(a/b) T/(1 + T), comes 1.0 to 2.1% below
+the transistors' bandwidth, which is the feedforward through the network that no model of this
+form holds. Figures of the third fit (``signoff sim signoff/pinion_gain.toml model``, one
+corner a run, extracted pg_core):
+
+::
+
+                              tt      ss_cold  ff_hot   ss_hot   ff_cold
+    Transistors (MHz)         10.82   9.02     13.39    7.34     16.57
+    Model, both (MHz)         10.66   8.94     13.04    7.34     15.85
+    Error (%)                 1.44    0.90     2.56     0.02     4.34
+    T0 (dB)                   65.7    66.2     61.8     64.6     66.4
+    Pole 1 (kHz)              4.16    3.30     7.84     3.35     5.52
+    Pole 2 (MHz)              27.4    24.1     30.8     22.5     33.5
+    Matched at (MHz)          10.58   8.98     12.66    7.61     14.94
+    Slew rise/fall (V/us)     42/43   41/32    51/53    34/32    55/58
+
+The aim of 3% is missed at ff_cold, where the margin is lowest (73.1 degrees) and the level
+that decides the closed loop lies further below 0.7. The model's own step never reaches its
+slew limit, because its linear step is already slower at the start than the transistors'
+(``step.png`` in the datasheet), so the model's printed slew figures (36 V/us at tt) are
+below the fitted limits.
+
+The planted fault that halves the length of pg_bias's source resistor
+(``tests/faults/bias_resistor_half_length.patch``) is caught by the power row, 2.79 mW at tt
+against 2.5 mW (``signoff sim signoff/pinion_gain.toml power`` on a patched copy). The bias
+current about doubles rather than rising four times, because the core runs near weak
+inversion, where the current goes as 1/R. One run of the model bench at tt with the patch
+applied moved the model as follows:
+
+::
+
+                              Product  With the fault
+    Pole 1 (kHz)              4.16     6.91
+    Pole 2 (MHz)              27.4     31.4
+    Loop crossover (MHz)      7.44     12.78
+    Phase margin (deg)        75.2     68.8
+    Slew rise/fall (V/us)     42/43    70/78
+    Transistor bandwidth (MHz) 10.82   23.13
+    Model error (%)           1.44     10.46
+
+The model row misses too under the fault, because the margin falls to 68.8 degrees and the
+level that decides the closed loop moves away from 0.7.
+
 Where the design departs from the plan
 --------------------------------------
 
@@ -263,6 +360,8 @@ Where the design departs from the plan
 * The mux is about 124 ohm at ss_cold rather than up to 250 ohm (see Gain network).
 * The extracted phase margin is 65.7 degrees at ff_cold and 65.2 degrees at the crossing with
   slow transistors and low passives (``crossings.rst``), just over the 65-degree budget.
+* The model's two poles are matched to the loop where |T| = 1/sqrt(2), not at the unity
+  crossing, and its clip acts on the first pole's state (see Model).
 
 Design failures met on the way
 ------------------------------

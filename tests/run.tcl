@@ -401,6 +401,11 @@ equal figures/gain_missing_table_fails {set code} 1
 lassign [figures nosuchbench $folder] code output
 equal figures/unknown_bench_fails {set code} 1
 
+# Cases of the model, its fits and the datasheet tables, one file each
+foreach file [lsort [glob -nocomplain -directory [file join $root tests] *_cases.tcl]] {
+    source $file
+}
+
 # Summary
 set unexpected 0
 foreach name $failures {

@@ -1,0 +1,173 @@
+pinion-gain datasheet
+=====================
+
+pinion-gain is a programmable-gain driver for the receive channel of a wearable ultrasound
+patch, in SKY130 at 1.8 V. It takes the LNA output through about 200 ohm and drives the 2 pF
+sampling capacitor of the ADC that follows, at 0, 6, 12 or 18 dB set by two static code pins.
+The amplifier is inverting: an res_high_po network with transmission-gate code switches sits
+around a three-stage nested-Miller opamp, biased from its own constant-gm reference. At the 18
+dB code it has a closed-loop bandwidth of 7.3 MHz at the slowest corner and 10.8 MHz at typical,
+into 2 pF, from 1.46 mW.
+
+The core (opamp and gain network) is drawn in Magic and every figure of the transistors below
+comes from its capacitance-only extraction, with the bias block as a schematic, unless it is
+marked schematic. Figures marked model come from the real-number model described below.
+
+Pins
+----
+
+======== ========= ==========================================================================
+Pin      Direction Description
+======== ========= ==========================================================================
+vdd      supply    1.62 to 1.98 V
+vss      supply    ground
+vcm      input     mid-rail reference, vdd/2, supplied from outside; it carries the
+                   network's current, so it must be driven from a low impedance
+in       input     signal input, biased at vcm by the source
+out      output    drives the ADC's 2 pF sampling capacitor, quiescent at vcm
+code0    input     gain code, least significant bit, CMOS level, static
+code1    input     gain code, most significant bit, CMOS level, static
+======== ========= ==========================================================================
+
+Operating conditions
+--------------------
+
+========================== ===================== ==============================================
+Condition                  Range                 Note
+========================== ===================== ==============================================
+Supply vdd                 1.62 to 1.98 V
+Temperature                -20 to 85 C
+vcm                        vdd/2                 from the system's mid-rail reference
+Source resistance          about 200 ohm         the characterisation benches use 200 ohm
+Load                       2 pF                  ADC sampling capacitor
+Output swing               0.8 Vpp at -50 dBc    the THD row, 1 MHz, 18 dB code
+Code pins                  0 or vdd, static      changing the code is not characterised
+========================== ===================== ==============================================
+
+Gain codes
+----------
+
+The gain is set by the input resistor that the code selects along one resistor string, with
+two shunts from x to vcm that hold the noise gain at 9 for every code. The input resistance
+is in units of the unit resistor R (420 ohm at tt, 353 to 490 ohm over the corners), and the
+source-referred gain includes a 200 ohm source. The tables below give both at every corner.
+
+========== ========== ======================== ==========================
+code1 code0 Gain       Input resistance         Gain from a 200 ohm source
+========== ========== ======================== ==========================
+0     0     0 dB (x1)  7.5 R, 3.15 kohm at tt   -0.54 dB at tt
+0     1     6 dB (x2)  5 R, 2.10 kohm at tt     5.22 dB at tt
+1     0     12 dB (x4) 3 R, 1.26 kohm at tt     10.76 dB at tt
+1     1     18 dB (x8) 5/3 R, 0.700 kohm at tt  15.87 dB at tt
+========== ========== ======================== ==========================
+
+The loss from the source falls on code 3 most, because its input resistance is the lowest. A
+system that needs the full 18 dB from its source should count on 2.2 dB less at tt with a
+200 ohm source, or see the table below at its corner.
+
+Electrical characteristics
+--------------------------
+
+.. include:: characteristics.rst
+
+Typical curves
+--------------
+
+Each curve is marked in its own title with what was simulated (extracted core, schematic or
+model) and the run that made it. ``make datasheet`` remakes every curve and table from fresh
+runs, using the plot scripts in ``doc/plots/``.
+
+.. figure:: plots/response.png
+
+   Closed-loop response of every code from the ``in`` pin, tt, extracted core
+   (``signoff sim signoff/pinion_gain.toml response``).
+
+.. figure:: plots/loop.png
+
+   Loop gain and phase of every code by Middlebrook injection between out and fb, tt,
+   extracted core (loop bench). The lowest phase margin belongs to code 3.
+
+.. figure:: plots/thd_frequency.png
+
+   THD against frequency at 0.8 Vpp out, 18 dB code, tt, extracted core (thd_sweep bench).
+
+.. figure:: plots/thd_level.png
+
+   THD against output level at 1 MHz, 18 dB code, tt. The points are the extracted core
+   (thd_sweep bench). The fine sweep is the model, which is linear until it clips, so it
+   shows only where clipping starts.
+
+.. figure:: plots/step.png
+
+   A 1 V output step at code 0, the extracted core against the model in Icarus, tt, from the
+   model bench. The transistors' small bump at the edge is the input coupling straight through
+   the network, which the model does not hold.
+
+.. figure:: plots/clipping.png
+
+   DC transfer at code 3, overdriven, extracted core (model bench) and model.
+
+.. figure:: plots/noise.png
+
+   Input-referred noise against frequency, 18 dB code, at 27 C and 85 C, extracted core,
+   ngspice .noise estimate with the 200 ohm source noiseless (noise_curve bench).
+
+.. figure:: plots/psrr.png
+
+   Rejection of the supply, referred to the ``in`` pin, 18 dB code, at the five corners,
+   extracted core (psrr bench).
+
+Behavioural model
+-----------------
+
+``model/pinion_gain_model.sv`` is a real-number SystemVerilog model to simulate in place of
+the transistors. Its ports are the pin voltages as ``real`` (``vin``, ``vcm``, ``vout``) and the
+code bits as ``logic``. It holds the network's coefficients of each code, an opamp with a DC
+gain and two poles, the slew limits of the output and its clip levels:
+
+::
+
+    vx   = a_k vin + b_k vout + (1 - a_k - b_k) vcm
+    u    = vcm + A0 (vcm - vx)
+    y1'  = w1 (u - y1)                      y1 held between V_LOW and V_HIGH
+    y2'  = clamp(w2 (y1 - y2), -SR-, +SR+)
+    vout = y2
+
+It updates every 100 ps and runs unchanged in Icarus Verilog (``iverilog -g2012``, then
+``vvp -n``) and Verilator (``verilator --binary --timing``). Its parameters are module
+parameters. The command bench ``model`` fits them at each corner from runs on the extracted
+core's own ports and writes them as ``model_params.svh`` in its run folder
+(``build/signoff/pinion_gain/spec/model/CORNER/``), which ``model/pinion_gain_tb.sv`` includes.
+The defaults in the model are near the typical corner.
+
+The model's 18 dB bandwidth is within 10% of the transistors' at every corner (the model row
+of the tables above, 4.3% at worst at ff_cold). It has no noise, no distortion below
+clipping, no supply dependence and no path from the input to the output around the opamp, and
+its own step is slower at the start than the transistors' (see the step curve).
+
+Layout
+------
+
+.. figure:: pg_core_layout.png
+
+   The drawn core (opamp, Miller capacitors and gain network), 64,500 um2, from
+   ``make layout_png``.
+
+The core is drawn with a common-centroid input pair, an interdigitated resistor array with
+dummies, and the Miller capacitors above the output stage with their bottom plates on out. It
+is clean in DRC and matches its schematic in LVS (``signoff run signoff/pg_core.toml``). The
+bias block is still a schematic.
+
+Misses
+------
+
+Every miss of the specification's rows at the five corners is listed with its figure in the
+Misses table of the electrical characteristics. The one at the time of writing is the 8 MHz
+stretch bandwidth at ss_hot (ss, 1.62 V, 85 C), where the 18 dB code reaches 7.34 MHz. The
+binding 5 MHz row is met there. Two further shortfalls lie outside the signed-off corners or
+rows:
+
+* The model's bandwidth error is 4.3% at ff_cold against an aim of 3% (the row's limit is 10%).
+* At the crossing of slow transistors, 1.62 V, -20 C and low resistors, which is not one of the
+  five corners, the project's own headroom margin reads 36.5 mV against 50 mV, at the sink under
+  the output stage's PMOS stack (``make crossings``, schematic).

@@ -1,0 +1,168 @@
+# Datasheet: the figures of its benches, the curves and the tables
+
+source [file join $root doc plots curves.tcl]
+set datasheet_cases [file join $cases datasheet]
+
+# values.csv of a run: min, typ and max over the corners, the extremes in either order
+set records [tables::read_values [file join $datasheet_cases values.csv]]
+equal tables/spread_min_first_max_last {tables::spread [tables::by_corner $records bandwidth]} {7.25 10.5 16.75}
+equal tables/spread_max_first_min_last {tables::spread [tables::by_corner $records thd]} {-95.25 -85.0 -70.5}
+equal tables/spread_corners_reordered {tables::spread {ff_cold 3 ss_hot 5 tt 4 ff_hot 1 ss_cold 2}} {1 4 5}
+equal tables/code_picked {tables::value_of $records gain tt {code 2}} 0.04
+equal tables/temperature_picked {tables::value_of $records noise tt {temp 85}} 7.25
+equal tables/startup_in_file_order {tables::values_of $records startup tt} {0.0 0.125}
+fails tables/parameters_must_match {tables::value_of $records noise tt} "no value of noise at tt*"
+near tables/sample_mean {lindex [tables::statistics [tables::values_of $records gain_mismatch tt {code 3} 1]] 0} 0.025 1e-12
+near tables/sample_sigma {lindex [tables::statistics [tables::values_of $records gain_mismatch tt {code 3} 1]] 1} [expr {sqrt(0.0005/3)}] 1e-12
+fails tables/samples_apart_from_corners {tables::value_of $records gain_mismatch tt {code 3}} "no value of gain_mismatch*"
+
+# missing or garbled inputs
+fails tables/missing_row {tables::by_corner $records power} "no value of power at tt*"
+fails tables/missing_corner {tables::spread {tt 1 ss_cold 2 ff_hot 3 ss_hot 4}} "no value at ff_cold"
+fails tables/missing_file {tables::read_values [file join $datasheet_cases no_such.csv]} "missing data file*"
+fails tables/garbled_value {tables::read_values [file join $datasheet_cases values_garbled.csv]} "*line 3: not a number: fast"
+fails tables/nan_value {tables::read_values [file join $datasheet_cases values_nan.csv]} "*not a number: nan"
+fails tables/short_line {tables::read_values [file join $datasheet_cases values_short.csv]} "*expected 5 fields*"
+
+# printed figures among other log lines
+equal tables/figures_read {tables::read_figures [file join $datasheet_cases figures.log] {rin_kohm gain_pin_db}} {rin_kohm 0.70034 gain_pin_db 18.057}
+fails tables/figure_missing {tables::read_figures [file join $datasheet_cases figures.log] {f3db_mhz}} "*has no f3db_mhz"
+fails tables/figure_garbled {tables::read_figures [file join $datasheet_cases figures_garbled.log] {gain_pin_db}} "*line 3: not a 'name = number' line*"
+fails tables/figures_log_missing {tables::read_figures [file join $datasheet_cases no_such.log] {gain_pin_db}} "missing data file*"
+
+# limits, misses and signoff's own verdicts
+set specs [tables::read_limits [file join $datasheet_cases limits.toml]]
+equal tables/limit_within {tables::limit_text [tables::spec_named $specs gain]} "within 0.3"
+equal tables/limit_at_least {tables::limit_text [tables::spec_named $specs bandwidth]} "at least 5"
+equal tables/limit_at_most {tables::limit_text [tables::spec_named $specs thd]} "at most -75"
+equal tables/limit_range {tables::limit_text {min 17.7 max 18.3}} "17.7 to 18.3"
+equal tables/miss_below_min {tables::misses_of $records [tables::spec_named $specs bandwidth_8mhz]} {ss_cold 7.25}
+equal tables/miss_above_max {tables::misses_of $records [tables::spec_named $specs thd]} {ss_cold -70.5}
+equal tables/no_miss {tables::misses_of $records [tables::spec_named $specs bandwidth]} {}
+set status [tables::read_status [file join $datasheet_cases table.md]]
+equal tables/judged_like_signoff {dict get [tables::judge test $records $specs $status {}] thd} {ss_cold -70.5}
+fails tables/verdict_disagrees {tables::judge test $records $specs [dict set status "THD at 1 MHz" "met on the schematic"] {}} "*reads 'met on the schematic'*"
+
+# number styles
+equal tables/three_digits_keep_zero {tables::styled 7.80334 s3} 7.80
+equal tables/three_digits_small {tables::styled 0.70034 s3} 0.700
+equal tables/three_digits_large {tables::styled 123.656 s3} 124
+equal tables/three_digits_negative {tables::styled -85.0587 s3} -85.1
+equal tables/decimals {tables::styled -0.0077532 f3} -0.008
+equal tables/exact_zero {tables::styled 0.0 f3} 0
+
+# README block: only the text between the markers changes
+set readme "intro\n$tables::start_marker\nold table\n$tables::end_marker\nafter\n"
+equal tables/readme_block_replaced {tables::replace_block $readme "$tables::start_marker\nnew\n$tables::end_marker"} \
+    "intro\n$tables::start_marker\nnew\n$tables::end_marker\nafter\n"
+fails tables/readme_without_markers {tables::replace_block "intro\nold table\n" x} "*lacks the results markers"
+
+# PSRR: a signal gain of 8 over a supply gain rising from 0.001 at 10 kHz, 20 dB a decade
+proc psrr_folder {name swap} {
+    set folder [file join $::work $name]
+    file mkdir $folder
+    write_rows [file join $folder op.data] {{0 0.81}}
+    set supply {}
+    set signal {}
+    for {set i 0} {$i <= 80} {incr i} {
+        set f [expr {1e3*pow(10.0, $i/20.0)}]
+        set ripple [expr {1e-3*$f/1e4}]
+        lappend supply [list $f [expr {-$ripple}] 0.0 $f 1.0 0.0]
+        lappend signal [list $f -6.4 0.0 $f 0.8 0.0]
+    }
+    if {$swap} {
+        lassign [list $supply $signal] signal supply
+    }
+    write_rows [file join $folder psrr_supply.data] $supply
+    write_rows [file join $folder psrr_signal.data] $signal
+    return $folder
+}
+lassign [figures psrr [psrr_folder psrr_rising 0]] code output
+near datasheet/psrr_10khz {figure_value $output psrr_10khz_db} [expr {20*log10(8.0/1e-3)}] 1e-4
+near datasheet/psrr_1mhz {figure_value $output psrr_1mhz_db} [expr {20*log10(8.0/1e-1)}] 1e-4
+lassign [figures psrr [psrr_folder psrr_swapped 1]] code output
+near datasheet/psrr_swapped_runs_negative {figure_value $output psrr_10khz_db} [expr {-20*log10(8.0/1e-3)}] 1e-4
+
+# Response: 1 V behind 200 ohm into 700 ohm, gain -8 from the pin, one pole at 7 MHz
+set folder [file join $work response_known]
+file mkdir $folder
+write_rows [file join $folder op.data] {{0 0.81}}
+set pin [expr {700.0/900.0}]
+write_rows [file join $folder point.data] [list [list 1e5 [expr {-8*$pin}] 0 1e5 $pin 0 1e5 1.0 0 1e5 [expr {-(1.0 - $pin)/200.0}] 0]]
+write_rows [file join $folder response.data] [pole_rows 7e6]
+lassign [figures response $folder] code output
+near datasheet/response_gain_pin {figure_value $output gain_pin_db} [expr {20*log10(8.0)}] 1e-6
+near datasheet/response_gain_source {figure_value $output gain_source_db} [expr {20*log10(8.0*700/900)}] 1e-4
+near datasheet/response_rin {figure_value $output rin_kohm} 0.7 1e-6
+near datasheet/response_f3db {figure_value $output f3db_mhz} 7.0 0.02
+write_rows [file join $folder point.data] [list [list 1e5 [expr {-8*$pin}] 0 1e5 $pin 0 1e5 1.0 0 1e5 [expr {(1.0 - $pin)/200.0}] 0]]
+lassign [figures response $folder] code output
+equal datasheet/response_current_sign_fails {set code} 1
+file delete [file join $folder point.data]
+lassign [figures response $folder] code output
+equal datasheet/response_missing_point_fails {set code} 1
+
+# Noise curve: 5 nV/rtHz flat, and a sweep without 1 MHz
+set folder [file join $work noise_curve_known]
+file mkdir $folder
+write_rows [file join $folder op.data] {{0 0.81}}
+write_rows [file join $folder noise_curve.data] [lmap i {0 20 40 60 80 100} {list [expr {1e3*pow(10.0, $i/20.0)}] 5e-9}]
+lassign [figures noise_curve $folder] code output
+near datasheet/noise_curve_1mhz {figure_value $output en_1mhz_nv} 5.0 1e-9
+write_rows [file join $folder noise_curve.data] [lmap i {0 20 40 70 80 100} {list [expr {1e3*pow(10.0, $i/20.0)}] 5e-9}]
+lassign [figures noise_curve $folder] code output
+equal datasheet/noise_curve_no_1mhz_fails {set code} 1
+
+# THD sweep: 1% second harmonic of a 200 kHz tone at 0.8 Vpp
+set folder [file join $work thd_sweep_known]
+file mkdir $folder
+write_rows [file join $folder op.data] {{0 0.81}}
+write_rows [file join $folder thd.data] [lmap row [tone_rows 2e5 0.4 {2 0.01} 0.9 8] {list [lindex $row 0] [lindex $row 1]}]
+set channel [open [file join $folder tone.txt] w]
+puts $channel "tone_hz = 2.0000000000e+05\nlevel_vpp = 8.0000000000e-01"
+close $channel
+lassign [figures thd_sweep $folder] code output
+near datasheet/thd_sweep_thd {figure_value $output thd_dbc} -40.0 0.1
+near datasheet/thd_sweep_level {figure_value $output out_vpp} 0.8 0.002
+near datasheet/thd_sweep_frequency {figure_value $output frequency_mhz} 0.2 1e-9
+file delete [file join $folder tone.txt]
+lassign [figures thd_sweep $folder] code output
+equal datasheet/thd_sweep_missing_tone_fails {set code} 1
+
+# Sweep points: every expected tone exactly once
+set parent [file join $work thd_points]
+foreach {name tone} {a 1e5 b 3e5} {
+    file mkdir [file join $parent $name]
+    set channel [open [file join $parent $name tone.txt] w]
+    puts $channel "tone_hz = $tone\nlevel_vpp = 0.8"
+    close $channel
+    set channel [open [file join $parent $name post.log] w]
+    puts $channel "frequency_mhz = [expr {$tone/1e6}]\nout_vpp = 0.8\nhd2_dbc = -90\nhd3_dbc = -95\nthd_dbc = -89"
+    close $channel
+}
+equal curves/points_in_expected_order {lmap {tone figures} [curves::thd_points $parent tone_hz {3e5 1e5}] {set tone}} {3e5 1e5}
+fails curves/point_missing {curves::thd_points $parent tone_hz {1e5 2e5 3e5}} "*0 runs with tone_hz 2e5*"
+fails curves/point_not_expected {curves::thd_points $parent tone_hz {1e5}} "*holds 2 runs, expected 1"
+
+# Phase unwrapping and the PNG comment
+equal curves/unwrap_through_180 {curves::unwrap {-170.0 175.0 160.0 -10.0}} {-170.0 -185.0 -200.0 -370.0}
+equal curves/unwrap_forward {curves::unwrap {170.0 -175.0}} {170.0 185.0}
+
+proc png_chunk {type data} {
+    binary format Ia4a*Iu [string length $data] $type $data [zlib crc32 $type$data]
+}
+set png [file join $work tiny.png]
+set channel [open $png wb]
+puts -nonewline $channel "\x89PNG\r\n\x1a\n[png_chunk IHDR [binary format IIccccc 1 1 8 0 0 0 0]][png_chunk IDAT [zlib compress \x00\x80]][png_chunk IEND {}]"
+close $channel
+curves::tag_png $png "Generated by make datasheet with doc/plots/test.gp"
+set channel [open $png rb]
+set chunks [curves::png_chunks [read $channel]]
+close $channel
+equal curves/png_comment_after_header {lrange [dict keys $chunks] 0 1} {IHDR tEXt}
+equal curves/png_comment_text {lindex $chunks 3} "Comment\x00Generated by make datasheet with doc/plots/test.gp"
+fails curves/png_bad_crc {curves::png_chunks "\x89PNG\r\n\x1a\n[string range [png_chunk IHDR abcdefghijklm] 0 end-1]x"} "*wrong CRC"
+
+# Mid-rail of the model bench
+equal curves/model_vcm {curves::model_vcm [file join $datasheet_cases model_params.svh]} 0.81
+fails curves/model_vcm_missing {curves::model_vcm [file join $datasheet_cases model_params_no_vcm.svh]} "*has no VCM"
