@@ -36,7 +36,7 @@ it. Rows marked "open" are on the pending list (``signoff/pending``).
      - minor
      - Gain stays pin-referred. The datasheet lists Rin and the source-referred gain of
        each code.
-     - datasheet table (open: datasheet not written yet)
+     - gain codes and characteristics tables of ``doc/datasheet.rst`` (``response`` bench)
    * - 4
      - At 1 MHz the 2nd and 3rd harmonics see only 14 and 11 dB of loop gain. With
        -36 dBc open loop the closed-loop THD is -47 dBc at tt and -45 dBc at ss_cold, and
@@ -149,7 +149,7 @@ sign-off tool's rules.
        and one fitted to their schematics would not be the netlist it is compared with.
      - serious
      - Every model parameter comes from runs on pg_core's own ports and labelled nets.
-     - open: the model and its bench are not built yet
+     - ``model`` bench (``model_bandwidth`` row at five corners)
    * - 15
      - A model whose vx comes from DC weights and whose opamp is driven from a source leaves
        out the pole at x (about 2.5 pF against 600 ohm, near 100 MHz) and reads about 10%
@@ -157,7 +157,7 @@ sign-off tool's rules.
      - serious
      - The loop gain is fitted from the Middlebrook run between out and fb with ``in`` held
        at vcm, which holds the pole at x and the nested-Miller poles and zeros.
-     - open: the model and its bench are not built yet
+     - ``model`` bench; tests ``fit/loop_*``
    * - 16
      - The op bench reads device quantities by instance name. Extracted devices are
        renumbered, so the headroom, mux and shunt rows would void once the core is drawn.
@@ -187,7 +187,7 @@ sign-off tool's rules.
        hide up to 10% of model error.
      - minor
      - No third pole. The slew clamp acts on the second pole's state.
-     - open: the model and its tests are not built yet
+     - ``model/pinion_gain_model.sv``; tests ``model/rise_slower_*``, ``model/fall_slower_*``
    * - 20
      - The CPU estimate left out the core's own bandwidth row, the model's runs and the fault
        reruns, and the startup bench simulates 85 us of the whole IP.
@@ -210,3 +210,11 @@ sign-off tool's rules.
        configuration judges every row on the extracted core. The schematic kept its
        estimated wire loads until the layout replaced them.
      - ``signoff/pg_core.toml`` and ``signoff/pinion_gain.toml`` in CI
+   * - 23
+     - With both model poles fitted at the unity crossing, the extracted loop, which loses
+       phase above its crossing with almost no loss of magnitude, gave a model bandwidth 4 to
+       10.5% low, over the 10% limit at ff_cold.
+     - serious
+     - The two poles are matched to the loop where |T| = 1/sqrt(2), which gives 0.02 to 4.3%
+       (design notes, Model).
+     - ``model_bandwidth`` row at five corners; tests ``fit/loop_zero_*``, ``fit/level_point_*``
