@@ -55,17 +55,33 @@ proc fit::level_point {points level} {
     error "the loop gain never falls to $level within the sweep"
 }
 
+# |T| at the closed-loop -3 dB point of a two-pole loop with the given phase margin and its
+# first pole far below the crossing. With the crossing at 1, r = cot(margin) the second pole's
+# share and K = sqrt(1 + r^2), |1 + 1/T| = sqrt(2) gives (r/K)^2 y^2 + (1/K^2 - 2r/K) y - 1 = 0
+# in y = w^2.
+proc fit::closed_loop_level {pm_deg} {
+    if {$pm_deg <= 0.0 || $pm_deg > 90.0} {
+        error "no closed-loop level for a phase margin of $pm_deg degrees"
+    }
+    set r [expr {1.0/tan($pm_deg*[pi]/180.0)}]
+    set k [expr {sqrt(1.0 + $r*$r)}]
+    set a [expr {$r*$r/($k*$k)}]
+    set b [expr {1.0/($k*$k) - 2.0*$r/$k}]
+    set y [expr {2.0/($b + sqrt($b*$b + 4.0*$a))}]
+    expr {$k/sqrt($y*(1.0 + $y*$r*$r))}
+}
+
 # Two-pole fit of a measured loop gain, rows of {f {re im}} from measure::loop_gain.
 # T0 is the first point. w1 and w2 make the two-pole loop equal to the measured one, in
-# magnitude and phase, where |T| is 1/sqrt(2): exactly one two-pole loop does, and with
-# p = w/w1, q = w/w2 and K = T0 sqrt(2), p + q = K sin(lag) and pq = 1 - K cos(lag).
+# magnitude and phase, at the level of |T| where a two-pole loop with the measured phase
+# margin has its closed loop 3 dB down (0.71 at 75 degrees, 0.62 at 69). Exactly one
+# two-pole loop does, and with p = w/w1, q = w/w2 and K = T0/level, p + q = K sin(lag) and
+# pq = 1 - K cos(lag).
 #
 # The match is made there, and not at the unity crossing, because the nested-Miller loop
 # loses phase above its crossing with almost no loss of magnitude (its second and third
-# poles are a complex pair near 60 MHz), and no two-pole loop can follow both. The closed
-# loop is decided where |1 + T| is near sqrt(2) |T|, which for loops with 70 to 75 degrees
-# of margin lies close to |T| = 1/sqrt(2), so the model is exact at that level. Matched at
-# unity instead, the model's 18 dB bandwidth came out 4 to 10% low.
+# poles are a complex pair near 60 MHz), and no two-pole loop can follow both. Matched at
+# unity, the model's 18 dB bandwidth came out 4 to 10% low.
 proc fit::loop {points} {
     if {[llength $points] < 10} {
         error "the loop fit needs a sweep, got [llength $points] points"
@@ -83,7 +99,7 @@ proc fit::loop {points} {
     }
     lassign [measure::phase_margin $points] pm crossover
 
-    set level [expr {1.0/sqrt(2.0)}]
+    set level [closed_loop_level $pm]
     lassign [level_point $points $level] match lag
     set w [expr {2.0*[pi]*$match}]
     set gain [expr {$t0/$level}]
@@ -100,7 +116,7 @@ proc fit::loop {points} {
 
     set crossing_error [expr {[two_pole_crossing $t0 $w1 $w2]/(2.0*[pi]*$crossover) - 1.0}]
     dict create t0 $t0 w1 $w1 w2 $w2 crossover_hz $crossover pm_deg $pm \
-        match_hz $match crossing_error $crossing_error
+        level $level match_hz $match crossing_error $crossing_error
 }
 
 # Network coefficients

@@ -115,8 +115,8 @@ proc bench {} {
     dict with loop {}
     note [format "loop: T0 %.1f, crossover %.4g MHz, margin %.2f degrees" \
         $t0 [expr {$crossover_hz/1e6}] $pm_deg]
-    note [format "loop: matched at %.4g MHz, poles at %.4g kHz and %.4g MHz, model crossing %+.2f%% off" \
-        [expr {$match_hz/1e6}] [expr {$w1/(2.0*[fit::pi])/1e3}] [expr {$w2/(2.0*[fit::pi])/1e6}] \
+    note [format "loop: matched at %.4g MHz where |T| is %.4f, poles at %.4g kHz and %.4g MHz, model crossing %+.2f%% off" \
+        [expr {$match_hz/1e6}] $level [expr {$w1/(2.0*[fit::pi])/1e3}] [expr {$w2/(2.0*[fit::pi])/1e6}] \
         [expr {100.0*$crossing_error}]]
 
     # The measured loop for the datasheet, phase unwrapped from the first point

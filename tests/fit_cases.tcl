@@ -36,18 +36,27 @@ near fit/loop_close_t0 {dict get $fit t0} 300.0 3.0
 near fit/loop_close_pole1 {fit_cases::pole_hz $fit w1} 20e3 200.0
 near fit/loop_close_pole2 {fit_cases::pole_hz $fit w2} 8e6 0.08e6
 
+# Closed-loop levels of two-pole loops: 0.7145 at 75 degrees, 0.5299 at 60, unity at 90
+near fit/level_75_deg {fit::closed_loop_level 75.0} 0.7145 0.001
+near fit/level_60_deg {fit::closed_loop_level 60.0} 0.5299 0.001
+near fit/level_90_deg {fit::closed_loop_level 90.0} 1.0 1e-9
+fails fit/level_no_margin {fit::closed_loop_level 0.0} "*no closed-loop level*"
+
 # A right-half-plane zero adds lag without cutting |T|. No two-pole loop follows it, and the
-# fit must still equal it in magnitude and phase where |T| is 1/sqrt(2).
+# fit must still equal it in magnitude and phase at the closed-loop level of its margin.
 set points [fit_cases::loop 2000.0 4e3 60e6 40e6]
 set fit [fit::loop $points]
-lassign [fit::level_point $points [expr {1.0/sqrt(2.0)}]] match lag
+lassign [measure::phase_margin $points] pm crossover
+set level [fit::closed_loop_level $pm]
+near fit/loop_zero_level {dict get $fit level} $level 1e-12
+lassign [fit::level_point $points $level] match lag
 proc fit_cases::model_at {fit f} {
     set w [expr {2.0*[fit::pi]*$f}]
     set p [expr {$w/[dict get $fit w1]}]
     set q [expr {$w/[dict get $fit w2]}]
     list [expr {[dict get $fit t0]/sqrt((1.0 + $p*$p)*(1.0 + $q*$q))}] [expr {atan($p) + atan($q)}]
 }
-near fit/loop_zero_magnitude_at_match {lindex [fit_cases::model_at $fit $match] 0} [expr {1.0/sqrt(2.0)}] 1e-9
+near fit/loop_zero_magnitude_at_match {lindex [fit_cases::model_at $fit $match] 0} $level 1e-9
 near fit/loop_zero_lag_at_match {lindex [fit_cases::model_at $fit $match] 1} $lag 1e-9
 near fit/loop_zero_match_hz {dict get $fit match_hz} $match 1e-6
 
