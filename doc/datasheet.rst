@@ -141,7 +141,7 @@ core's own ports and writes them as ``model_params.svh`` in its run folder
 The defaults in the model are near the typical corner.
 
 The model's 18 dB bandwidth is within 10% of the transistors' at every corner (the model row
-of the tables above, 4.3% at worst at ff_cold). It has no noise, no distortion below
+of the tables above, 3.3% at worst at ff_cold). It has no noise, no distortion below
 clipping, no supply dependence and no path from the input to the output around the opamp, and
 its own step is slower at the start than the transistors' (see the step curve).
 
@@ -167,7 +167,7 @@ stretch bandwidth at ss_hot (ss, 1.62 V, 85 C), where the 18 dB code reaches 7.3
 binding 5 MHz row is met there. Two further shortfalls lie outside the signed-off corners or
 rows:
 
-* The model's bandwidth error is 4.3% at ff_cold against an aim of 3% (the row's limit is 10%).
+* The model's bandwidth error is 3.3% at ff_cold against an aim of 3% (the row's limit is 10%).
 * At the crossing of slow transistors, 1.62 V, -20 C and low resistors, which is not one of the
   five corners, the project's own headroom margin reads 36.5 mV against 50 mV, at the sink under
   the output stage's PMOS stack (``make crossings``, schematic).

@@ -287,13 +287,15 @@ It then writes ``model_params.svh``, builds the model in both simulators in its 
 finds the model's -3 dB frequency at code 3 by sine tones referred to a 100 kHz tone, runs the
 bandwidth deck on the same netlist and prints the larger error as ``bw_error_pct``.
 
-w1 and w2 make the two-pole loop equal to the measured one, in magnitude and phase, where
-|T| = 1/sqrt(2). The nested-Miller loop keeps falling at about 20 dB a decade up to 80 MHz
-while its phase drops from -95 to -150 degrees between 3 and 30 MHz, because its second and
-third poles form a complex pair near 60 MHz. No two-pole loop follows both, and the closed
-loop's -3 dB point is decided where |1 + T| is about sqrt(2) |T|, which for margins of 70 to 75
-degrees lies near |T| = 0.7. The fit went through three attempts, each run at every corner
-with the model bench (extracted pg_core):
+w1 and w2 make the two-pole loop equal to the measured one, in magnitude and phase, at one
+level of |T|. The nested-Miller loop keeps falling at about 20 dB a decade up to 80 MHz while
+its phase drops from -95 to -150 degrees between 3 and 30 MHz, because its second and third
+poles form a complex pair near 60 MHz. No two-pole loop follows both, so the closed loop comes
+out right only if the match is made near the frequency where the closed loop is 3 dB down. The
+level is taken from the measured phase margin: it is the |T| at which a two-pole loop with that
+margin has its closed loop 3 dB down, 0.71 at 75 degrees and 0.62 at 69 degrees
+(``fit::closed_loop_level``). The fit went through four attempts, each run at every corner
+with the model bench on the extracted core:
 
 1. w1 at the -3 dB point of |T| and w2 from the phase at the unity crossing, as first planned.
    The model crossed unity 3.2 to 4.7% below the measured loop at every corner, so it was not
@@ -302,30 +304,33 @@ with the model bench (extracted pg_core):
    Errors of 6.6, 5.8, 8.3, 4.3 and 10.5% at tt, ss_cold, ff_hot, ss_hot and ff_cold, so the
    row failed at ff_cold. The model's closed loop fell low in every case, because its |T|
    drops below the measured one above the crossing (0.8 dB low at 14 MHz at tt).
-3. The same solution at |T| = 1/sqrt(2). This is the committed fit.
+3. The same solution at a fixed |T| = 1/sqrt(2). Errors of 1.4, 0.9, 2.6, 0.02 and 4.3%, but
+   10.5% at tt with the bias-resistor fault below, where the margin falls to 69 degrees. A
+   fixed level suits only loops with about 75 degrees of margin.
+4. The same solution at the level of the measured margin. This is the committed fit.
 
 The closed loop computed from the measured T alone, -(a/b) T/(1 + T), comes 1.0 to 2.1% below
 the transistors' bandwidth, which is the feedforward through the network that no model of this
-form holds. Figures of the third fit (``signoff sim signoff/pinion_gain.toml model``, one
+form holds. Figures of the fourth fit (``signoff sim signoff/pinion_gain.toml model``, one
 corner a run, extracted pg_core):
 
 ::
 
                               tt      ss_cold  ff_hot   ss_hot   ff_cold
     Transistors (MHz)         10.82   9.02     13.39    7.34     16.57
-    Model, both (MHz)         10.66   8.94     13.04    7.34     15.85
-    Error (%)                 1.44    0.90     2.56     0.02     4.34
+    Model, both (MHz)         10.63   8.89     13.07    7.27     16.02
+    Error (%)                 1.75    1.42     2.40     0.98     3.32
+    Phase margin, in held (deg) 75.2  75.6     74.4     76.8     73.1
     T0 (dB)                   65.7    66.2     61.8     64.6     66.4
-    Pole 1 (kHz)              4.16    3.30     7.84     3.35     5.52
-    Pole 2 (MHz)              27.4    24.1     30.8     22.5     33.5
-    Matched at (MHz)          10.58   8.98     12.66    7.61     14.94
+    Pole 1 (kHz)              4.15    3.29     7.85     3.33     5.57
+    Pole 2 (MHz)              27.5    24.1     30.8     22.5     33.3
+    Matched at (MHz)          10.42   8.74     12.74    7.18     15.53
     Slew rise/fall (V/us)     42/43   41/32    51/53    34/32    55/58
 
-The aim of 3% is missed at ff_cold, where the margin is lowest (73.1 degrees) and the level
-that decides the closed loop lies further below 0.7. The model's own step never reaches its
-slew limit, because its linear step is already slower at the start than the transistors'
-(``step.png`` in the datasheet), so the model's printed slew figures (36 V/us at tt) are
-below the fitted limits.
+The aim of 3% is missed at ff_cold, where the margin is lowest and the feedforward largest.
+The model's own step never reaches its slew limit, because its linear step is already slower
+at the start than the transistors' (``step.png`` in the datasheet), so the model's printed
+slew figures (36 V/us at tt) are below the fitted limits.
 
 The planted fault that halves the length of pg_bias's source resistor
 (``tests/faults/bias_resistor_half_length.patch``) is caught by the power row, 2.79 mW at tt
@@ -337,16 +342,16 @@ applied moved the model as follows:
 ::
 
                               Product  With the fault
-    Pole 1 (kHz)              4.16     6.91
-    Pole 2 (MHz)              27.4     31.4
+    Pole 1 (kHz)              4.15     7.22
+    Pole 2 (MHz)              27.5     30.6
     Loop crossover (MHz)      7.44     12.78
     Phase margin (deg)        75.2     68.8
     Slew rise/fall (V/us)     42/43    70/78
     Transistor bandwidth (MHz) 10.82   23.13
-    Model error (%)           1.44     10.46
+    Model error (%)           1.75     6.35
 
-The model row misses too under the fault, because the margin falls to 68.8 degrees and the
-level that decides the closed loop moves away from 0.7.
+The model follows the faulty circuit to 6.4%, inside the 10% limit, while the power row
+catches the fault.
 
 Where the design departs from the plan
 --------------------------------------
@@ -360,8 +365,8 @@ Where the design departs from the plan
 * The mux is about 124 ohm at ss_cold rather than up to 250 ohm (see Gain network).
 * The extracted phase margin is 65.7 degrees at ff_cold and 65.2 degrees at the crossing with
   slow transistors and low passives (``crossings.rst``), just over the 65-degree budget.
-* The model's two poles are matched to the loop where |T| = 1/sqrt(2), not at the unity
-  crossing, and its clip acts on the first pole's state (see Model).
+* The model's two poles are matched to the loop at the closed-loop level of its margin, not at
+  the unity crossing, and its clip acts on the first pole's state (see Model).
 
 Design failures met on the way
 ------------------------------

@@ -215,6 +215,8 @@ sign-off tool's rules.
        phase above its crossing with almost no loss of magnitude, gave a model bandwidth 4 to
        10.5% low, over the 10% limit at ff_cold.
      - serious
-     - The two poles are matched to the loop where |T| = 1/sqrt(2), which gives 0.02 to 4.3%
-       (design notes, Model).
-     - ``model_bandwidth`` row at five corners; tests ``fit/loop_zero_*``, ``fit/level_point_*``
+     - The two poles are matched to the loop at the |T| where a two-pole loop with the
+       measured margin is 3 dB down in closed loop, which gives 1.0 to 3.3% (design notes,
+       Model).
+     - ``model_bandwidth`` row at five corners; tests ``fit/level_*``, ``fit/loop_zero_*``,
+       ``fit/level_point_*``

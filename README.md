@@ -44,7 +44,7 @@ corner's process and supply at 85 C. Gain is taken from the `in` pin to `out`.
 | Bias settling after the supply ramp (us) | at most 20 | 0 | 0 | 0 | 0 | 0 | met (settled before the ramp ends) |
 | Bias settling from the zero-current state (us) | at most 20 | 0.056 | 0.256 | 0.054 | 0.096 | 0.055 | met |
 | Whole IP from a supply ramp, 100 kHz, 0.8 Vpp (dB) | 17.7 to 18.3 | 18.06 | 18.06 | 18.05 | 18.06 | 18.06 | met, extracted |
-| Model against transistors, 18 dB bandwidth (%) | at most 10 | 1.4 | 0.90 | 2.6 | 0.017 | 4.3 | met, model against extracted |
+| Model against transistors, 18 dB bandwidth (%) | at most 10 | 1.7 | 1.4 | 2.4 | 0.98 | 3.3 | met, model against extracted |
 
 The project's own rows, from `signoff run signoff/pg_margins.toml`, read device quantities at
 idle from both cells as schematics (a DC operating point does not depend on wiring
