@@ -208,6 +208,26 @@ proc measure::loop_gain {voltage_rows current_rows} {
     return $result
 }
 
+# Phases in degrees, shifted by whole turns so that no step between points exceeds 180 degrees.
+proc measure::unwrap {phases} {
+    set result {}
+    foreach phase $phases {
+        if {[llength $result] > 0} {
+            set phase [expr {$phase - 360.0*round(($phase - [lindex $result end])/360.0)}]
+        }
+        lappend result $phase
+    }
+    return $result
+}
+
+# Loop gain points {f {re im}} as rows of {f dB degrees}, phase unwrapped from the first point
+proc measure::loop_curve {points} {
+    set phases [unwrap [lmap point $points {cdeg [lindex $point 1]}]]
+    lmap point $points phase $phases {
+        list [lindex $point 0] [db [cabs [lindex $point 1]]] $phase
+    }
+}
+
 # Phase margin at the first fall of |T| through 1, with the phase unwrapped from the first point.
 # Returns {pm_deg crossover_hz}.
 proc measure::phase_margin {points} {

@@ -119,19 +119,8 @@ proc bench {} {
         [expr {$match_hz/1e6}] $level [expr {$w1/(2.0*[fit::pi])/1e3}] [expr {$w2/(2.0*[fit::pi])/1e6}] \
         [expr {100.0*$crossing_error}]]
 
-    # The measured loop for the datasheet, phase unwrapped from the first point
-    set rows {}
-    set previous {}
-    foreach point $points {
-        lassign $point f t
-        set phase [measure::cdeg $t]
-        if {$previous ne ""} {
-            set phase [expr {$previous + fmod(fmod($phase - $previous, 360.0) + 540.0, 360.0) - 180.0}]
-        }
-        lappend rows [list $f [measure::db [measure::cabs $t]] $phase]
-        set previous $phase
-    }
-    write_table loop.data $rows
+    # The measured loop for the datasheet
+    write_table loop.data [measure::loop_curve $points]
 
     # Network coefficients
     simulate model_network.sp {network_op.data network_input.data network_series.data}

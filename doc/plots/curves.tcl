@@ -48,25 +48,9 @@ proc curves::numbers {text} {
     return $values
 }
 
-# Phases in degrees, shifted by whole turns so that no step between points exceeds 180 degrees.
-proc curves::unwrap {phases} {
-    set result {}
-    foreach phase $phases {
-        if {[llength $result] > 0} {
-            set phase [expr {$phase - 360.0*round(($phase - [lindex $result end])/360.0)}]
-        }
-        lappend result $phase
-    }
-    return $result
-}
-
 # Loop gain as {f dB degrees}, from the two injection runs
 proc curves::loop_curve {voltage_rows current_rows} {
-    set points [measure::loop_gain $voltage_rows $current_rows]
-    set phases [unwrap [lmap point $points {measure::cdeg [lindex $point 1]}]]
-    lmap point $points phase $phases {
-        list [lindex $point 0] [measure::db [measure::cabs [lindex $point 1]]] $phase
-    }
+    measure::loop_curve [measure::loop_gain $voltage_rows $current_rows]
 }
 
 proc curves::folder {args} {
@@ -154,19 +138,6 @@ proc curves::transistor {corners frequencies levels} {
     write_data thd_level.dat $parent "set level (Vpp), output (Vpp), THD, HD2, HD3 (dBc)" $rows
 }
 
-# Mid-rail of the model bench
-proc curves::model_vcm {path} {
-    foreach line [split [measure::read_text $path] \n] {
-        if {[regexp {^\s*localparam\s+real\s+VCM\s*=\s*(\S+)\s*;} $line -> value]} {
-            if {![measure::finite $value]} {
-                error "$path: VCM is not a number: $value"
-            }
-            return $value
-        }
-    }
-    error "$path has no VCM"
-}
-
 # Model sweep levels, 0.1 to 2.0 Vpp
 proc curves::model_levels {} {
     set levels {}
@@ -198,7 +169,7 @@ proc curves::model {} {
     file delete -force $work
     file mkdir $work
     file copy [file join $run model_params.svh] $work
-    set vcm [model_vcm [file join $work model_params.svh]]
+    set vcm [dict get [model::read_params [file join $work model_params.svh]] VCM]
     model::build verilator $work
 
     # DC transfer at code 3, the model on a finer grid over the same span
