@@ -23,8 +23,8 @@ Cservo servo 0 1u
 Eservo held 0 servo 0 1
 Vdrive inn held dc 0 ac 1 sin(0 {amplitude} 1meg)
 
-xbias vdd 0 vbn vbp pg_bias
-xamp vdd 0 vbn vbp vcm inn out pg_amp
+xbias vdd 0 vbn vbp vbt pg_bias
+xamp vdd 0 vbn vbp vbt vcm inn out pg_amp
 
 * children of pg_core, which signoff supplies only as a whole
 .include cells/pg_amp.spice

@@ -17,8 +17,8 @@ Rcode0 drive code0 1k
 Rcode1 drive code1 1k
 Cload out 0 2p
 
-xbias bias_vdd 0 vbn vbp pg_bias
-xcore vdd 0 vbn vbp vcm in out out code0 code1 pg_core
+xbias bias_vdd 0 vbn vbp vbt pg_bias
+xcore vdd 0 vbn vbp vbt vcm in out out code0 code1 pg_core
 
 * Zero-current state for the second run: vbn held at ground and vbp at the supply until 15 us.
 Vclamp clamp 0 pwl(0 {clamp} 15u {clamp} 15.01u 0)

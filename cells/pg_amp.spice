@@ -1,8 +1,8 @@
 * pg_amp: three-stage nested-Miller opamp of pinion-gain
 
-.subckt pg_amp vdd vss vbn vbp inp inn out
+.subckt pg_amp vdd vss vbn vbp vbt inp inn out
 
-Xinput vdd vss vbn inp inn o1 pg_input
+Xinput vdd vss vbt inp inn o1 pg_input
 Xsecond vdd vss o1 gn pg_second
 Xoutput vdd vss vbn vbp gp gn out pg_output
 

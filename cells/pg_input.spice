@@ -1,24 +1,13 @@
 * pg_input: first stage of the pinion-gain opamp
-.subckt pg_input vdd vss vbn inp inn o1
-
-* tail bias, copied from vbn
-* 5.5 uA at tt. L = 4 um keeps 86% of it at ss_cold, against 71% at
-* L = 1 um, which holds GBW there
-Xref pd vbn vss vss sky130_fd_pr__nfet_01v8_lvt w=11 l=4 nf=1
-+ ad=3.19 as=3.19 pd=22.58 ps=22.58
-* L = 2 um for an accurate copy at unequal Vds
-Xrefd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* copy of the diode above
-Xrefm td pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail diode, Vdsat 0.07 V at ss_cold
-Xtaild td td vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=1
-+ ad=2.9 as=2.9 pd=20.58 ps=20.58
+.subckt pg_input vdd vss vbt inp inn o1
 
 * tail
-* 59 times the diode, 330 uA at tt
-Xtail tail td vss vss sky130_fd_pr__nfet_01v8_lvt w=590 l=2 nf=59
+* Diode fed with 17.5 uA from pg_bias. Three fingers of the tail's own 10 um, placed in
+* its array.
+Xtaild vbt vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=3
++ ad=5.8 as=5.8 pd=41.16 ps=41.16
+* 59 fingers, 340 uA at tt
+Xtail tail vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=590 l=2 nf=59
 + ad=87 as=87 pd=617.4 ps=617.4
 
 * input pair
