@@ -77,7 +77,7 @@ proc bench_power {} {
 # Two starts: from a supply ramp that ends at 10 us, and from the zero-current state released
 # at 15 us with the supply already up. A third run, held near the on state until 2 us, gives
 # the reference current at this corner. Columns, each vector with its own time: bias supply
-# current, start-up device current, core branch current.
+# current, the start-up node kick, the supply.
 proc supply_current {rows} {
     set supply {}
     foreach row $rows {
@@ -91,25 +91,25 @@ proc final_current {supply} {
     measure::mean_between $supply [expr {$tend - 1e-6}] $tend
 }
 
+# The bias is off below this supply current: the pull-up alone draws under 1 uA.
+set bias_on_current 5e-6
+
 proc bench_startup {} {
-    set rows [table startup_on.data 6]
-    set reference [final_current [supply_current $rows]]
-    set core_on [expr {abs([lindex $rows end 5])}]
-    puts [format "on state: supply %.4g uA, core branch %.4g uA" \
-        [expr {$reference*1e6}] [expr {$core_on*1e6}]]
-    if {$core_on < 1e-6} {
-        error "the on-state run ended with the core off, so there is no reference current"
+    set reference [final_current [supply_current [table startup_on.data 6]]]
+    puts [format "on state: supply %.4g uA" [expr {$reference*1e6}]]
+    if {$reference < $::bias_on_current} {
+        error "the on-state run ended with the bias off, so there is no reference current"
     }
 
     foreach {name t_ref} {startup_ramp.data 10e-6 startup_zero.data 15e-6} {
         set rows [table $name 6]
         set supply [supply_current $rows]
         set final [final_current $supply]
-        set core [expr {abs([lindex $rows end 5])}]
-        set residual [expr {$core > 0.0 ? abs([lindex $rows end 3])/$core : 1.0}]
-        puts [format "%s: final %.4g uA (on state %.4g), start-up branch %.3g%% of a core branch" \
-            $name [expr {$final*1e6}] [expr {$reference*1e6}] [expr {100.0*$residual}]]
-        if {abs($final - $reference) > 0.1*$reference || $residual > 0.01} {
+        set kick [lindex $rows end 3]
+        set vdd [lindex $rows end 5]
+        puts [format "%s: final %.4g uA (on state %.4g), kick %.3g V of %.3g V" \
+            $name [expr {$final*1e6}] [expr {$reference*1e6}] $kick $vdd]
+        if {abs($final - $reference) > 0.1*$reference || $kick > $vdd/2.0} {
             figure settle_us 999
         } else {
             figure settle_us [expr {[lindex [measure::settle_time $supply $t_ref 0.05] 0]*1e6}]

@@ -20,35 +20,38 @@ Cload out 0 2p
 xbias bias_vdd 0 vbn vbp vbt pg_bias
 xcore vdd 0 vbn vbp vbt vcm in out out code0 code1 pg_core
 
-* Zero-current state for the second run: vbn held at ground and vbp at the supply until 15 us.
+* Zero-current state for the second run: the core diode held at ground and vbp at the
+* supply until 15 us.
 Vclamp clamp 0 pwl(0 {clamp} 15u {clamp} 15.01u 0)
-Sclampn vbn 0 clamp 0 clampswitch
+Sclampn xbias.vbc 0 clamp 0 clampswitch
 Sclampp vdd vbp clamp 0 clampswitch
 .model clampswitch sw vt=0.5 vh=0.1 ron=10 roff=1e13
 
-* On state for the third run, the reference current: vbn and vbp held near their on-state
-* voltages until 2 us, then left to settle. It holds a core whose start-up has failed.
+* On state for the third run, the reference current: the core diode and vbp held near
+* their on-state voltages until 2 us, then left to settle. It holds a core whose start-up
+* has failed.
 Vforce force 0 pwl(0 {onstate} 2u {onstate} 2.01u 0)
-Vbnon bnon 0 dc 0.55
+Vbcon bcon 0 dc 0.45
 Vbpon bpon 0 dc {vdd - 0.75}
-Sforcen vbn bnon force 0 clampswitch
+Sforcen xbias.vbc bcon force 0 clampswitch
 Sforcep vbp bpon force 0 clampswitch
 
+* Columns: bias supply current, the start-up node kick, the supply
 .control
-save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vsense) v(xbias.kick) v(vdd)
 tran 20n 40u 0 20n
-wrdata startup_ramp.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata startup_ramp.data i(vsense) v(xbias.kick) v(vdd)
 alterparam zstart=1
 alterparam clamp=1
 reset
-save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vsense) v(xbias.kick) v(vdd)
 tran 20n 45u 0 20n
-wrdata startup_zero.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata startup_zero.data i(vsense) v(xbias.kick) v(vdd)
 alterparam clamp=0
 alterparam onstate=1
 reset
-save i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+save i(vsense) v(xbias.kick) v(vdd)
 tran 20n 15u 0 20n
-wrdata startup_on.data i(vsense) @m.xbias.xmstart.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id]
+wrdata startup_on.data i(vsense) v(xbias.kick) v(vdd)
 .endc
 .end

@@ -303,43 +303,47 @@ write_rows [file join $folder power.data] $rows
 lassign [figures power $folder SIGNOFF_VDD 1.8] code output
 near figures/power_0p9mw {figure_value $output power_mw} 0.9 0.01
 
-# A ramp start and a zero-state start that settle to final (A) with the start-up branch at
-# residual of a core branch, and an on-state run that settles to reference (A).
-proc startup_folder {name final residual reference {core_on 20e-6}} {
+# A ramp start and a zero-state start that settle to final (A) with kick ending at kick (V)
+# on a 1.8 V supply, and an on-state run that settles to reference (A).
+proc startup_folder {name final kick reference} {
     set folder [file join $::work $name]
     file mkdir $folder
-    foreach {file t_ref level branch core} [list \
-            startup_ramp.data 10e-6 $final $residual 20e-6 \
-            startup_zero.data 15e-6 $final $residual 20e-6 \
-            startup_on.data 2e-6 $reference 0.0 $core_on] {
+    foreach {file t_ref level kick_end} [list \
+            startup_ramp.data 10e-6 $final $kick \
+            startup_zero.data 15e-6 $final $kick \
+            startup_on.data 2e-6 $reference 0.0] {
         set rows {}
         for {set i 0} {$i <= 4500} {incr i} {
             set t [expr {$i*10e-9}]
             set i_supply [expr {$t < $t_ref ? 0.0 : -$level*(1.0 - exp(-($t - $t_ref)/1e-6))}]
-            lappend rows [list $t $i_supply $t [expr {$branch*20e-6}] $t $core]
+            set v_kick [expr {$t < $t_ref ? 1.8 : $kick_end}]
+            lappend rows [list $t $i_supply $t $v_kick $t 1.8]
         }
         write_rows [file join $folder $file] $rows
     }
     return $folder
 }
 
-lassign [figures startup [startup_folder startup_good 45.2e-6 0.0001 45.2e-6]] code output
+lassign [figures startup [startup_folder startup_good 83.6e-6 0.005 83.6e-6]] code output
 near figures/startup_settles {figure_value $output settle_us} [expr {log(20.0)}] 0.03
-lassign [figures startup [startup_folder startup_stuck 0.0 0.0 45.2e-6]] code output
+lassign [figures startup [startup_folder startup_stuck 0.0 1.8 83.6e-6]] code output
 equal figures/startup_stuck_at_zero {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_wrong 80e-6 0.0 45.2e-6]] code output
+lassign [figures startup [startup_folder startup_wrong 170e-6 0.005 83.6e-6]] code output
 equal figures/startup_wrong_current {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_low 30e-6 0.0 45.2e-6]] code output
+lassign [figures startup [startup_folder startup_low 60e-6 0.005 83.6e-6]] code output
 equal figures/startup_low_current {figure_value $output settle_us} 999
-lassign [figures startup [startup_folder startup_stays_on 45.2e-6 0.05 45.2e-6]] code output
-equal figures/startup_branch_stays_on {figure_value $output settle_us} 999
-# 85 C record at ss: 36 uA settles against its own on state, not a typical value
-lassign [figures startup [startup_folder startup_hot 36e-6 0.0001 36e-6] \
+# kick still high at the end: the injector never turned off, whatever the current
+lassign [figures startup [startup_folder startup_kick_high 83.6e-6 1.2 83.6e-6]] code output
+equal figures/startup_kick_stays_high {figure_value $output settle_us} 999
+lassign [figures startup [startup_folder startup_kick_below_half 83.6e-6 0.85 83.6e-6]] code output
+near figures/startup_kick_below_half_settles {figure_value $output settle_us} [expr {log(20.0)}] 0.03
+# 85 C record at ss: 66 uA settles against its own on state, not a typical value
+lassign [figures startup [startup_folder startup_hot 66e-6 0.005 66e-6] \
     SIGNOFF_CORNER ss_hot SIGNOFF_TEMP 85] code output
 near figures/startup_settles_at_85c {figure_value $output settle_us} [expr {log(20.0)}] 0.03
-lassign [figures startup [startup_folder startup_reference_off 0.0 0.0 0.0 0.0]] code output
+lassign [figures startup [startup_folder startup_reference_off 0.0 0.0 0.3e-6]] code output
 equal figures/startup_reference_off_fails {set code} 1
-set folder [startup_folder startup_no_reference 45.2e-6 0.0001 45.2e-6]
+set folder [startup_folder startup_no_reference 83.6e-6 0.005 83.6e-6]
 file delete [file join $folder startup_on.data]
 lassign [figures startup $folder] code output
 equal figures/startup_missing_reference_fails {set code} 1
