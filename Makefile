@@ -21,7 +21,7 @@ layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pg_core.gds doc/pg_core_layout.png
 
 # Whole IP at the typical corner: the function and bandwidth benches, figures printed
-sim:
+sim: layout
 	$(SIGNOFF) sim $(MAIN) function --corner tt
 	$(SIGNOFF) sim $(MAIN) bandwidth --corner tt
 
@@ -38,7 +38,7 @@ breakdown:
 CROSSINGS := ff_hot_lowv ss_cold_highv ss_cold_plow ss_hot_plow ff_hot_phigh ff_cold_phigh
 CROSSING_BENCHES := gain bandwidth loop thd noise startup function
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	    for bench in $(CROSSING_BENCHES); do \
@@ -91,7 +91,7 @@ unit:
 	tclsh tests/run.tcl
 
 # Every configuration, whole; the last line of each run is its verdict
-signoff:
+signoff: layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -177,78 +177,140 @@ proc tables::read_figures {path names} {
     return $result
 }
 
-# The [[spec]] rows of a limits or configuration file, one dict a row. Strings lose their quotes,
-# and inline tables and lists are kept as written. Other sections are passed over.
-proc tables::read_limits {path} {
-    set specs {}
-    set current {}
-    set in_spec 0
-    set number 0
-    foreach line [split [measure::read_text $path] \n] {
+# table.md of a signoff run: one dict a row in file order, with its about, limit, worst, unit,
+# where, least, greatest and status as signoff wrote them, and whether it is a stretch row.
+proc tables::read_table {path} {
+    set text [measure::read_text $path]
+    if {[string index $text end] ne "\n"} {
+        error "$path is cut short: its last line has no end"
+    }
+    set lines [split [string trimright $text \n] \n]
+    if {[lrange $lines 0 1] ne [list "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |" \
+            "|---|---|---|---|---|---|---|---|"]} {
+        error "$path is not a table.md of signoff"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
         incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        if {[regexp {^\[\[?[\w.]+\]\]?$} $line]} {
-            if {$in_spec} {
-                lappend specs $current
-            }
-            set in_spec [expr {$line eq "\[\[spec\]\]"}]
-            set current {}
-            continue
+        if {![regexp {^\|.*\|$} $line]} {
+            error "$path line $number: not a table line: $line"
         }
-        if {!$in_spec} continue
-        if {![regexp {^(\w+)\s*=\s*(.+)$} $line -> key value]} {
-            error "$path line $number: unread line in a spec: $line"
-        }
-        if {[regexp {^"([^"]*)"$} $value -> text]} {
-            set value $text
-        } elseif {$value in {true false}} {
-            set value [expr {$value eq "true"}]
-        } elseif {![measure::finite $value] && [string index $value 0] ni {\{ \[}} {
-            error "$path line $number: unread value: $value"
-        }
-        dict set current $key $value
-    }
-    if {$in_spec} {
-        lappend specs $current
-    }
-    foreach spec $specs {
-        if {![dict exists $spec name] || ![dict exists $spec figure]} {
-            error "$path: a spec without a name or figure"
-        }
-        if {![dict exists $spec min] && ![dict exists $spec max]} {
-            error "$path: spec [dict get $spec name] has no limit"
-        }
-    }
-    if {[llength $specs] == 0} {
-        error "$path holds no spec rows"
-    }
-    return $specs
-}
-
-proc tables::spec_named {specs name} {
-    foreach spec $specs {
-        if {[dict get $spec name] eq $name} {
-            return $spec
-        }
-    }
-    error "no spec row named $name"
-}
-
-# Status column of table.md, by about
-proc tables::read_status {path} {
-    set status {}
-    set number 0
-    foreach line [split [string trim [measure::read_text $path]] \n] {
-        incr number
-        if {$number <= 2} continue
-        set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
+        # signoff escapes a bar inside an about text
+        set cells [lmap cell [split [string map [list \\| \x00] [string range $line 1 end-1]] |] {
+            string map [list \x00 |] [string trim $cell]
+        }]
         if {[llength $cells] != 8} {
             error "$path line $number: expected 8 columns: $line"
         }
-        dict set status [lindex $cells 0] [lindex $cells 7]
+        lassign $cells about limit worst unit where least greatest status
+        if {![regexp {^(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?$} $status]} {
+            error "$path line $number: unread status: $status"
+        }
+        if {[string match "not measured*" $status]} {
+            if {"$worst$where$least$greatest" ne ""} {
+                error "$path line $number: a row not measured has a value: $line"
+            }
+        } elseif {$where eq "" || ![measure::finite $worst] || ![measure::finite $least]
+                || ![measure::finite $greatest]} {
+            error "$path line $number: unread worst, place, least or greatest: $line"
+        }
+        lappend rows [dict create about $about limit $limit worst $worst unit $unit where $where \
+            least $least greatest $greatest status $status stretch [string match "*(stretch)" $status]]
     }
-    return $status
+    if {[llength $rows] == 0} {
+        error "$path holds no rows"
+    }
+    return $rows
+}
+
+# report.json of a signoff run: its verdict and the rows of its spec check in order, the binding
+# ones from the check's items and the stretch ones from its notes, each as {name status text}.
+proc tables::read_report {path} {
+    set text [measure::read_text $path]
+    if {[catch {::json::json2dict $text} report] || [catch {dict size $report}]} {
+        error "$path is not a report.json of signoff"
+    }
+    if {![dict exists $report verdict]} {
+        error "$path has no verdict"
+    }
+    if {![dict exists $report checks spec items] || ![dict exists $report checks spec notes]} {
+        error "$path has no spec check"
+    }
+    set binding {}
+    foreach item [dict get $report checks spec items] {
+        if {[catch {dict get $item name} name] || [catch {dict get $item status} status]
+                || [catch {dict get $item text} words]} {
+            error "$path: a spec item lacks its name, status or text"
+        }
+        if {$name eq "run"} {
+            error "$path: the spec check did not run: $words"
+        }
+        # ROW/schematic, pending/ROW and the corners item are no rows of the table
+        if {[string first / $name] >= 0 || $name eq "corners"} continue
+        lappend binding [dict create name $name status $status text $words]
+    }
+    set stretch {}
+    foreach note [dict get $report checks spec notes] {
+        if {[regexp {^stretch row (\S+), ([^:]+): (.*)$} $note -> name status words]} {
+            lappend stretch [dict create name $name status $status text $words]
+        }
+    }
+    dict create verdict [dict get $report verdict] binding $binding stretch $stretch
+}
+
+# The rows of a signoff run by name, each a dict of table.md's columns with stretch and missed.
+# A row is missed where signoff reports it failed or missed (or could not measure it), and then
+# only at the place that table.md names. table.md carries no row names, so its lines are paired
+# in order with report.json's binding and stretch rows, which signoff writes in the same order,
+# and each pair must show the same limit and place.
+proc tables::read_run {table_path report_path} {
+    set lines [read_table $table_path]
+    set report [read_report $report_path]
+    set rows {}
+    foreach line $lines {
+        set about [dict get $line about]
+        set kind [expr {[dict get $line stretch] ? "stretch" : "binding"}]
+        set queue [dict get $report $kind]
+        if {[llength $queue] == 0} {
+            error "$table_path row '$about' has no $kind row left in $report_path"
+        }
+        set entry [lindex $queue 0]
+        dict set report $kind [lrange $queue 1 end]
+
+        set name [dict get $entry name]
+        set where [dict get $line where]
+        if {$where ne "" && [string first "([dict get $line limit]) at $where" [dict get $entry text]] < 0} {
+            error "$table_path row '$about' does not pair with row $name of $report_path: [dict get $entry text]"
+        }
+        if {[dict exists $rows $name]} {
+            error "$report_path names row $name twice"
+        }
+        set failed [expr {$kind eq "binding" && [dict get $entry status] ne "pass"}]
+        dict set line missed [expr {$failed || [regexp {^(missed|not measured)} [dict get $line status]]}]
+        dict set rows $name $line
+    }
+    foreach kind {binding stretch} {
+        if {[llength [dict get $report $kind]]} {
+            error "$report_path has $kind rows that $table_path lacks: [lmap entry [dict get $report $kind] {dict get $entry name}]"
+        }
+    }
+    dict create verdict [dict get $report verdict] rows $rows
+}
+
+# Rows of a run by name, in the order asked
+proc tables::rows_of {data config args} {
+    set rows [dict get $data $config rows]
+    lmap name $args {
+        if {![dict exists $rows $name]} {
+            error "signoff reports no row $name in the $config run"
+        }
+        dict get $rows $name
+    }
+}
+
+proc tables::measured {data config name} {
+    expr {![string match "not measured*" [dict get [lindex [rows_of $data $config $name] 0] status]]}
 }
 
 # Pending keys and reasons
@@ -264,34 +326,39 @@ proc tables::read_pending {path} {
 
 # Limits
 
-# Values beyond a limit, as {where value ...}
-proc tables::misses_of {records spec} {
-    set misses {}
-    foreach record $records {
-        if {[dict get $record row] ne [dict get $spec name]} continue
-        set value [dict get $record value]
-        if {([dict exists $spec min] && $value < [dict get $spec min])
-                || ([dict exists $spec max] && $value > [dict get $spec max])} {
-            lappend misses [dict get $record where] $value
+# The bounds in signoff's limit text, as {min max}, empty on a side with none
+proc tables::limit_bounds {text} {
+    set low ""
+    set high ""
+    if {![regexp {^at least (\S+), at most (\S+)$} $text -> low high]
+            && ![regexp {^at least (\S+)$} $text -> low]
+            && ![regexp {^at most (\S+)$} $text -> high]} {
+        error "unread limit: $text"
+    }
+    foreach bound [list $low $high] {
+        if {$bound ne "" && ![measure::finite $bound]} {
+            error "unread limit: $text"
         }
     }
-    return $misses
+    list $low $high
 }
 
-proc tables::limit_text {spec} {
-    set has_min [dict exists $spec min]
-    set has_max [dict exists $spec max]
-    if {$has_min && $has_max} {
-        set low [dict get $spec min]
-        set high [dict get $spec max]
+# signoff's limit text in the datasheet's words
+proc tables::limit_text {text} {
+    lassign [limit_bounds $text] low high
+    if {$low ne "" && $high ne ""} {
         if {$low == -$high} {
             return "within [number_text $high]"
         }
         return "[number_text $low] to [number_text $high]"
-    } elseif {$has_min} {
-        return "at least [number_text [dict get $spec min]]"
+    } elseif {$low ne ""} {
+        return "at least [number_text $low]"
     }
-    return "at most [number_text [dict get $spec max]]"
+    return "at most [number_text $high]"
+}
+
+proc tables::limit_of {data config name} {
+    limit_text [dict get [lindex [rows_of $data $config $name] 0] limit]
 }
 
 proc tables::number_text {value} {
@@ -299,34 +366,6 @@ proc tables::number_text {value} {
         return [format %.0f $value]
     }
     return [format %g $value]
-}
-
-# A config's rows against signoff's own verdicts: a row that signoff calls missed must have a
-# miss here and the other way round, and one it did not measure must be pending.
-# Returns {name {where value ...} ...} for every row.
-proc tables::judge {config records specs status pending} {
-    set result {}
-    foreach spec $specs {
-        set name [dict get $spec name]
-        set about [dict get $spec about]
-        if {![dict exists $status $about]} {
-            error "$config: table.md has no row '$about'"
-        }
-        set verdict [dict get $status $about]
-        set measured [expr {[lsearch -exact [lmap record $records {dict get $record row}] $name] >= 0}]
-        if {!$measured} {
-            if {![dict exists $pending $config:spec:$name]} {
-                error "$config: row $name has no values and is not pending"
-            }
-            continue
-        }
-        set misses [misses_of $records $spec]
-        if {[string match *missed* $verdict] != ([llength $misses] > 0)} {
-            error "$config: row $name reads '$verdict' in table.md, against [expr {[llength $misses]/2}] misses here"
-        }
-        dict set result $name $misses
-    }
-    return $result
 }
 
 # Formatting
@@ -407,14 +446,6 @@ proc tables::netlist_kind {out} {
     return extracted
 }
 
-proc tables::verdict {out} {
-    set report [::json::json2dict [measure::read_text [file join $out report.json]]]
-    if {![dict exists $report verdict]} {
-        error "$out/report.json has no verdict"
-    }
-    dict get $report verdict
-}
-
 # Printed figures by corner
 proc tables::printed_by_corner {folder_of names} {
     set result {}
@@ -442,16 +473,12 @@ proc tables::gather {} {
     set runs [path build datasheet runs]
     dict set data pending [read_pending [path signoff pending]]
 
-    foreach {name out config} [list pinion_gain $whole signoff/pinion_gain.limits.toml \
-            pg_margins $margins signoff/pg_margins.toml] {
-        set records [read_values [file join $out spec values.csv]]
-        set specs [read_limits [path $config]]
-        set status [read_status [file join $out spec table.md]]
-        dict set data $name records $records
-        dict set data $name specs $specs
+    foreach {name out} [list pinion_gain $whole pg_margins $margins] {
+        set run [read_run [file join $out spec table.md] [file join $out report.json]]
+        dict set data $name records [read_values [file join $out spec values.csv]]
+        dict set data $name rows [dict get $run rows]
+        dict set data $name verdict [dict get $run verdict]
         dict set data $name netlist [netlist_kind $out]
-        dict set data $name verdict [verdict $out]
-        dict set data $name misses [judge $name $records $specs $status [dict get $data pending]]
     }
     if {[dict get $data pinion_gain netlist] ne "extracted" || [dict get $data pg_margins netlist] ne "schematic"} {
         error "the pinion_gain run must be extracted and the pg_margins run schematic"
@@ -483,7 +510,7 @@ proc tables::gather {} {
     dict set data offsets $offsets
 
     # Every figure that the model bench prints must have a row here, so none is left out.
-    if {[dict exists [dict get $data pinion_gain misses] model_bandwidth]} {
+    if {[measured $data pinion_gain model_bandwidth]} {
         set log_of [list apply {{out corner} {file join $out spec model $corner command.log}} $whole]
         set names [dict keys [printed [{*}$log_of tt]]]
         foreach name $names {
@@ -527,13 +554,12 @@ proc tables::model_figures {} {
 # Rows of the characteristics: {label unit style values limit source}, values as {corner value ...}.
 proc tables::characteristics {data} {
     set records [dict get $data pinion_gain records]
-    set specs [dict get $data pinion_gain specs]
     set whole "pinion_gain run, extracted"
     set rows {}
 
     foreach code {0 1 2 3} {
         lappend rows [list "Gain error, code $code, 100 kHz, from the in pin" dB f3 \
-            [by_corner $records gain [list code $code]] [limit_text [spec_named $specs gain]] $whole]
+            [by_corner $records gain [list code $code]] [limit_of $data pinion_gain gain] $whole]
     }
     foreach code {0 1 2 3} {
         lappend rows [list "Gain from the 200 ohm source, code $code, 100 kHz" dB f2 \
@@ -544,37 +570,37 @@ proc tables::characteristics {data} {
             [pick [dict get $data response $code] rin_kohm] "" "response sim, extracted"]
     }
     lappend rows [list "-3 dB bandwidth, code 3 (18 dB)" MHz s3 [by_corner $records bandwidth] \
-        "[limit_text [spec_named $specs bandwidth]] ([limit_text [spec_named $specs bandwidth_8mhz]] stretch)" $whole]
+        "[limit_of $data pinion_gain bandwidth] ([limit_of $data pinion_gain bandwidth_8mhz] stretch)" $whole]
     foreach code {0 1 2} {
         lappend rows [list "-3 dB bandwidth, code $code" MHz s3 \
             [pick [dict get $data response $code] f3db_mhz] "" "response sim, extracted"]
     }
     foreach code {0 1 2 3} {
         lappend rows [list "Phase margin, code $code" deg s3 [by_corner $records phase_margin [list code $code]] \
-            [limit_text [spec_named $specs phase_margin]] $whole]
+            [limit_of $data pinion_gain phase_margin] $whole]
     }
     lappend rows [list "THD, 1 MHz, 0.8 Vpp out, code 3" dBc s3 [by_corner $records thd] \
-        "[limit_text [spec_named $specs thd]] ([limit_text [spec_named $specs thd_60dbc]] stretch)" $whole]
+        "[limit_of $data pinion_gain thd] ([limit_of $data pinion_gain thd_60dbc] stretch)" $whole]
     lappend rows [list "Input noise, 1 MHz, code 3, 85 C (.noise estimate)" nV/rtHz s3 \
-        [by_corner $records noise {temp 85}] [limit_text [spec_named $specs noise]] $whole]
+        [by_corner $records noise {temp 85}] [limit_of $data pinion_gain noise] $whole]
     foreach {name words} {psrr_10khz_db "10 kHz" psrr_100khz_db "100 kHz" psrr_1mhz_db "1 MHz" psrr_10mhz_db "10 MHz"} {
         lappend rows [list "PSRR from vdd to the in pin, code 3, $words" dB s3 \
             [pick [dict get $data psrr] $name] "" "psrr sim, extracted"]
     }
     lappend rows [list "Power at idle" mW s3 [list tt [value_of $records power tt]] \
-        "[limit_text [spec_named $specs power]] at tt" $whole]
+        "[limit_of $data pinion_gain power] at tt" $whole]
 
     lassign [startup_starts $records] ramp zero
-    set limit [limit_text [spec_named $specs startup]]
+    set limit [limit_of $data pinion_gain startup]
     lappend rows [list "Bias settling after a 10 us supply ramp" us f3 $ramp $limit $whole]
     lappend rows [list "Bias settling from the zero-current state" us f3 $zero $limit $whole]
     lappend rows [list "Whole IP from a supply ramp, 100 kHz, 0.8 Vpp, code 3" dB f2 \
-        [by_corner $records function] [limit_text [spec_named $specs function]] $whole]
+        [by_corner $records function] [limit_of $data pinion_gain function] $whole]
 
     if {[dict exists $data model]} {
         set model [dict get $data model]
         lappend rows [list "Model bandwidth error against the transistors, code 3" % s2 \
-            [by_corner $records model_bandwidth] [limit_text [spec_named $specs model_bandwidth]] "model bench, model"]
+            [by_corner $records model_bandwidth] [limit_of $data pinion_gain model_bandwidth] "model bench, model"]
         dict for {name row} [model_figures] {
             lassign $row label unit style source
             if {$name eq "bw_error_pct"} continue
@@ -583,14 +609,13 @@ proc tables::characteristics {data} {
     }
 
     set margins [dict get $data pg_margins records]
-    set margin_specs [dict get $data pg_margins specs]
     set source "pg_margins run, schematic"
     lappend rows [list "Smallest Vds - Vdsat of sources, sinks and input pair" mV f0 \
-        [by_corner $margins headroom] [limit_text [spec_named $margin_specs headroom]] $source]
+        [by_corner $margins headroom] [limit_of $data pg_margins headroom] $source]
     lappend rows [list "Tap mux series resistance at mid-rail" ohm s3 \
-        [by_corner $margins mux_resistance] [limit_text [spec_named $margin_specs mux_resistance]] $source]
+        [by_corner $margins mux_resistance] [limit_of $data pg_margins mux_resistance] $source]
     lappend rows [list "Larger shunt switch as a share of its shunt" % f1 \
-        [by_corner $margins shunt_switch] [limit_text [spec_named $margin_specs shunt_switch]] $source]
+        [by_corner $margins shunt_switch] [limit_of $data pg_margins shunt_switch] $source]
     lappend rows [list "Output stage quiescent current" uA f0 [pick [dict get $data op] output_ua] "" $source]
     lappend rows [list "Opamp input offset, no mismatch" mV s2 [pick [dict get $data op] offset_mv] "" $source]
     return $rows
@@ -599,32 +624,29 @@ proc tables::characteristics {data} {
 # Mismatch rows at tt: {label unit style values limit source}.
 proc tables::mismatch {data} {
     set records [dict get $data pinion_gain records]
-    set specs [dict get $data pinion_gain specs]
     set rows {}
     foreach code {0 1 2 3} {
         lappend rows [list "Gain error, code $code, 100 kHz" dB f3 \
             [values_of $records gain_mismatch tt [list code $code] 1] \
-            [limit_text [spec_named $specs gain_mismatch]] "pinion_gain run, extracted"]
+            [limit_of $data pinion_gain gain_mismatch] "pinion_gain run, extracted"]
     }
     set margins [dict get $data pg_margins records]
     lappend rows [list "Opamp input offset" mV f2 [dict get $data offsets] "" "pg_margins run, schematic"]
     lappend rows [list "Output stage quiescent current" uA f0 [values_of $margins output_quiescent tt {} 1] \
-        "[limit_text [spec_named [dict get $data pg_margins specs] output_quiescent]] (stretch)" \
+        "[limit_of $data pg_margins output_quiescent] (stretch)" \
         "pg_margins run, schematic"]
     return $rows
 }
 
-# Every miss of both runs: {row where value limit stretch}.
+# Every row of both runs that signoff reports missed, at the place it names:
+# {row where worst limit stretch unit}. A row not measured has no place and is left to the notes.
 proc tables::all_misses {data} {
     set result {}
     foreach config {pinion_gain pg_margins} {
-        foreach spec [dict get $data $config specs] {
-            set name [dict get $spec name]
-            if {![dict exists [dict get $data $config misses] $name]} continue
-            set stretch [expr {[dict exists $spec stretch] && [dict get $spec stretch]}]
-            foreach {where value} [dict get $data $config misses $name] {
-                lappend result [list $config:$name $where $value [limit_text $spec] $stretch [dict get $spec unit]]
-            }
+        dict for {name row} [dict get $data $config rows] {
+            if {![dict get $row missed] || [dict get $row where] eq ""} continue
+            lappend result [list $config:$name [dict get $row where] [dict get $row worst] \
+                [limit_text [dict get $row limit]] [dict get $row stretch] [dict get $row unit]]
         }
     }
     return $result
@@ -704,9 +726,9 @@ proc tables::characteristics_rst {data} {
     append text ".. table:: Mismatch at tt\n\n"
     append text [indent [rst_table {Parameter Mean Sigma Min Max Unit Limit Source} $spread_rows]]\n\n
     if {[llength $miss_rows] == 0} {
-        append text "No value of either run lies beyond its limit, stretch rows included.\n"
+        append text "signoff reports no row of either run as missed, stretch rows included.\n"
     } else {
-        append text "Every value beyond its limit, stretch rows included:\n\n"
+        append text "Every row that signoff reports as missed, at the worst place it names, stretch rows included:\n\n"
         append text ".. table:: Misses\n\n"
         append text [indent [rst_table {Row Where Figure Unit Limit Kind} $miss_rows]]\n
     }
@@ -719,12 +741,20 @@ proc tables::indent {text} {
 
 # README
 
-# Corner cells, misses in bold
-proc tables::readme_cells {values style misses} {
-    set missed {}
-    foreach {where value} $misses {
-        lappend missed [lindex $where 0]
+# Corners at which signoff names a miss of any of these rows
+proc tables::marked {rows} {
+    set corners {}
+    foreach row $rows {
+        if {[dict get $row missed] && [regexp {^(\w+)} [dict get $row where] -> corner]
+                && $corner ni $corners} {
+            lappend corners $corner
+        }
     }
+    return $corners
+}
+
+# Corner cells, the marked ones in bold
+proc tables::readme_cells {values style marked} {
     set cells {}
     foreach corner $::tables::corners {
         if {![dict exists $values $corner]} {
@@ -735,7 +765,7 @@ proc tables::readme_cells {values style misses} {
         if {[string is double -strict $text]} {
             set text [styled $text $style]
         }
-        if {$corner in $missed} {
+        if {$corner in $marked} {
             set text "**$text**"
         }
         lappend cells $text
@@ -743,120 +773,119 @@ proc tables::readme_cells {values style misses} {
     return $cells
 }
 
-proc tables::missed_corners {misses} {
-    set corners {}
-    foreach {where value} $misses {
-        set corner [lindex $where 0]
-        if {$corner ni $corners} {
-            lappend corners $corner
-        }
+# signoff's status of a row, with the place it names when the row is missed
+proc tables::status_text {row} {
+    set status [dict get $row status]
+    if {![dict get $row missed] || [dict get $row where] eq ""} {
+        return $status
     }
-    join $corners ", "
+    set stretch [regsub { \(stretch\)$} $status "" status]
+    return "$status at [dict get $row where][expr {$stretch ? " (stretch)" : ""}]"
 }
 
-proc tables::readme_status {misses stretch met} {
-    if {[llength $misses] == 0} {
-        return $met
+# Status of the first row with an optional remark, then any other row that is missed
+proc tables::readme_status {rows {remark ""}} {
+    set text [status_text [lindex $rows 0]]
+    if {$remark ne ""} {
+        append text " ($remark)"
     }
-    if {$stretch} {
-        return "missed at [missed_corners $misses] (stretch)"
+    foreach row [lrange $rows 1 end] {
+        if {[dict get $row missed]} {
+            append text "; [status_text $row]"
+        }
     }
-    return "missed at [missed_corners $misses]"
+    return $text
 }
 
 proc tables::readme_block {data} {
     variable start_marker
     variable end_marker
     set records [dict get $data pinion_gain records]
-    set specs [dict get $data pinion_gain specs]
-    set misses [dict get $data pinion_gain misses]
     set rows {}
 
+    set judged [rows_of $data pinion_gain gain]
     set ranges {}
     foreach corner $::tables::corners {
         set values [lmap code {0 1 2 3} {value_of $records gain $corner [list code $code]}]
         lappend ranges $corner "[styled [tcl::mathfunc::min {*}$values] f3] to [styled [tcl::mathfunc::max {*}$values] f3]"
     }
-    lappend rows [concat [list "Gain error, codes 0 to 3, 100 kHz (dB)" [limit_text [spec_named $specs gain]]] \
-        [readme_cells $ranges f3 [dict get $misses gain]] \
-        [list [readme_status [dict get $misses gain] 0 "met, extracted"]]]
+    lappend rows [concat [list "Gain error, codes 0 to 3, 100 kHz (dB)" [limit_of $data pinion_gain gain]] \
+        [readme_cells $ranges f3 [marked $judged]] [list [readme_status $judged]]]
 
+    set judged [rows_of $data pinion_gain gain_mismatch]
     set samples [lsort -real [concat {*}[lmap code {0 1 2 3} {values_of $records gain_mismatch tt [list code $code] 1}]]]
     set count [llength [values_of $records gain_mismatch tt {code 0} 1]]
-    lappend rows [concat [list "Gain error over $count mismatch samples at tt (dB)" [limit_text [spec_named $specs gain_mismatch]]] \
-        [readme_cells [list tt "[styled [lindex $samples 0] f3] to [styled [lindex $samples end] f3]"] f3 [dict get $misses gain_mismatch]] \
-        [list [readme_status [dict get $misses gain_mismatch] 0 "met, extracted"]]]
+    lappend rows [concat [list "Gain error over $count mismatch samples at tt (dB)" [limit_of $data pinion_gain gain_mismatch]] \
+        [readme_cells [list tt "[styled [lindex $samples 0] f3] to [styled [lindex $samples end] f3]"] f3 [marked $judged]] \
+        [list [readme_status $judged]]]
 
     set bandwidth [by_corner $records bandwidth]
-    lappend rows [concat [list "-3 dB bandwidth, 18 dB code (MHz)" [limit_text [spec_named $specs bandwidth]]] \
-        [readme_cells $bandwidth s3 [dict get $misses bandwidth]] \
-        [list [readme_status [dict get $misses bandwidth] 0 "met, extracted"]]]
-    lappend rows [concat [list "Stretch: the same bandwidth (MHz)" [limit_text [spec_named $specs bandwidth_8mhz]]] \
-        [readme_cells [by_corner $records bandwidth_8mhz] s3 [dict get $misses bandwidth_8mhz]] \
-        [list [readme_status [dict get $misses bandwidth_8mhz] 1 "met, extracted (stretch)"]]]
+    set judged [rows_of $data pinion_gain bandwidth]
+    lappend rows [concat [list "-3 dB bandwidth, 18 dB code (MHz)" [limit_of $data pinion_gain bandwidth]] \
+        [readme_cells $bandwidth s3 [marked $judged]] [list [readme_status $judged]]]
+    set judged [rows_of $data pinion_gain bandwidth_8mhz]
+    lappend rows [concat [list "Stretch: the same bandwidth (MHz)" [limit_of $data pinion_gain bandwidth_8mhz]] \
+        [readme_cells [by_corner $records bandwidth_8mhz] s3 [marked $judged]] [list [readme_status $judged]]]
 
     set worst {}
     foreach corner $::tables::corners {
         lappend worst $corner [tcl::mathfunc::min {*}[lmap code {0 1 2 3} {value_of $records phase_margin $corner [list code $code]}]]
     }
-    lappend rows [concat [list "Phase margin, worst code (deg)" [limit_text [spec_named $specs phase_margin]]] \
-        [readme_cells $worst s3 [dict get $misses phase_margin]] \
-        [list [readme_status [dict get $misses phase_margin] 0 "met, extracted"]]]
+    set judged [rows_of $data pinion_gain phase_margin]
+    lappend rows [concat [list "Phase margin, worst code (deg)" [limit_of $data pinion_gain phase_margin]] \
+        [readme_cells $worst s3 [marked $judged]] [list [readme_status $judged]]]
 
-    set thd_status [readme_status [dict get $misses thd] 0 "met, extracted"]
-    if {[llength [dict get $misses thd]] == 0 && [llength [dict get $misses thd_60dbc]] > 0} {
-        set thd_status "met, extracted; stretch missed at [missed_corners [dict get $misses thd_60dbc]]"
-    }
+    set judged [rows_of $data pinion_gain thd thd_60dbc]
+    set stretch_bound [lindex [limit_bounds [dict get [lindex $judged 1] limit]] 1]
     lappend rows [concat [list "THD, 1 MHz, 0.8 Vpp, 18 dB code (dBc)" \
-        "[limit_text [spec_named $specs thd]] ([number_text [dict get [spec_named $specs thd_60dbc] max]] stretch)"] \
-        [readme_cells [by_corner $records thd] s3 [concat [dict get $misses thd] [dict get $misses thd_60dbc]]] \
-        [list $thd_status]]
+        "[limit_of $data pinion_gain thd] ([number_text $stretch_bound] stretch)"] \
+        [readme_cells [by_corner $records thd] s3 [marked $judged]] [list [readme_status $judged]]]
 
-    lappend rows [concat [list "Input noise, 1 MHz, 18 dB code, 85 C (nV/rtHz)" [limit_text [spec_named $specs noise]]] \
-        [readme_cells [by_corner $records noise {temp 85}] s3 [dict get $misses noise]] \
-        [list [readme_status [dict get $misses noise] 0 "met, extracted (.noise estimate)"]]]
+    set judged [rows_of $data pinion_gain noise]
+    lappend rows [concat [list "Input noise, 1 MHz, 18 dB code, 85 C (nV/rtHz)" [limit_of $data pinion_gain noise]] \
+        [readme_cells [by_corner $records noise {temp 85}] s3 [marked $judged]] \
+        [list [readme_status $judged ".noise estimate"]]]
 
-    lappend rows [concat [list "Power at idle (mW)" "[limit_text [spec_named $specs power]] at tt"] \
-        [readme_cells [list tt [value_of $records power tt]] s3 [dict get $misses power]] \
-        [list [readme_status [dict get $misses power] 0 "met, extracted"]]]
+    set judged [rows_of $data pinion_gain power]
+    lappend rows [concat [list "Power at idle (mW)" "[limit_of $data pinion_gain power] at tt"] \
+        [readme_cells [list tt [value_of $records power tt]] s3 [marked $judged]] [list [readme_status $judged]]]
 
+    # signoff names one place for both starts, so neither line marks a corner
     lassign [startup_starts $records] ramp zero
-    set ramp_met [expr {[tcl::mathfunc::max {*}[dict values $ramp]] == 0.0 ? "met (settled before the ramp ends)" : "met"}]
-    lappend rows [concat [list "Bias settling after the supply ramp (us)" [limit_text [spec_named $specs startup]]] \
-        [readme_cells $ramp f3 {}] [list [readme_status [dict get $misses startup] 0 $ramp_met]]]
-    lappend rows [concat [list "Bias settling from the zero-current state (us)" [limit_text [spec_named $specs startup]]] \
-        [readme_cells $zero f3 {}] [list [readme_status [dict get $misses startup] 0 "met"]]]
+    set judged [rows_of $data pinion_gain startup]
+    set ramp_remark [expr {[tcl::mathfunc::max {*}[dict values $ramp]] == 0.0 ? "settled before the ramp ends" : ""}]
+    lappend rows [concat [list "Bias settling after the supply ramp (us)" [limit_of $data pinion_gain startup]] \
+        [readme_cells $ramp f3 {}] [list [readme_status $judged $ramp_remark]]]
+    lappend rows [concat [list "Bias settling from the zero-current state (us)" [limit_of $data pinion_gain startup]] \
+        [readme_cells $zero f3 {}] [list [readme_status $judged]]]
 
-    set function_misses [concat [dict get $misses function] [dict get $misses function_tt]]
-    lappend rows [concat [list "Whole IP from a supply ramp, 100 kHz, 0.8 Vpp (dB)" [limit_text [spec_named $specs function]]] \
-        [readme_cells [by_corner $records function] f2 $function_misses] \
-        [list [readme_status $function_misses 0 "met, extracted"]]]
+    set judged [rows_of $data pinion_gain function function_tt]
+    lappend rows [concat [list "Whole IP from a supply ramp, 100 kHz, 0.8 Vpp (dB)" [limit_of $data pinion_gain function]] \
+        [readme_cells [by_corner $records function] f2 [marked $judged]] [list [readme_status $judged]]]
 
     set model_label "Model against transistors, 18 dB bandwidth (%)"
-    set model_limit [limit_text [spec_named $specs model_bandwidth]]
-    if {[dict exists $misses model_bandwidth]} {
+    set model_limit [limit_of $data pinion_gain model_bandwidth]
+    if {[dict exists $data model]} {
+        set judged [rows_of $data pinion_gain model_bandwidth]
         lappend rows [concat [list $model_label $model_limit] \
-            [readme_cells [by_corner $records model_bandwidth] s2 [dict get $misses model_bandwidth]] \
-            [list [readme_status [dict get $misses model_bandwidth] 0 "met, model against extracted"]]]
+            [readme_cells [by_corner $records model_bandwidth] s2 [marked $judged]] [list [readme_status $judged]]]
     } else {
         lappend rows [concat [list $model_label $model_limit {} {} {} {} {}] \
             [list "open: [dict get $data pending pinion_gain:spec:model_bandwidth]"]]
     }
 
     set margins [dict get $data pg_margins records]
-    set margin_specs [dict get $data pg_margins specs]
-    set margin_misses [dict get $data pg_margins misses]
     set margin_rows {}
     foreach {name label style} {
         headroom "Smallest Vds - Vdsat of sources, sinks and input pair (mV)" f0
         mux_resistance "Tap mux series resistance at mid-rail (ohm)" s3
         shunt_switch "Larger shunt switch as a share of its shunt (%)" f1
     } {
-        lappend margin_rows [concat [list $label [limit_text [spec_named $margin_specs $name]]] \
-            [readme_cells [by_corner $margins $name] $style [dict get $margin_misses $name]]]
+        lappend margin_rows [concat [list $label [limit_of $data pg_margins $name]] \
+            [readme_cells [by_corner $margins $name] $style [marked [rows_of $data pg_margins $name]]]]
     }
     lappend margin_rows [concat [list "Output stage quiescent current (uA)" \
-        "[limit_text [spec_named $margin_specs output_quiescent]] (stretch)"] \
+        "[limit_of $data pg_margins output_quiescent] (stretch)"] \
         [readme_cells [pick [dict get $data op] output_ua] f0 {}]]
 
     lassign [statistics [dict get $data offsets]] mean sigma low high

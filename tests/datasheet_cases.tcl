@@ -30,18 +30,52 @@ fails tables/figure_missing {tables::read_figures [file join $datasheet_cases fi
 fails tables/figure_garbled {tables::read_figures [file join $datasheet_cases figures_garbled.log] {gain_pin_db}} "*line 3: not a 'name = number' line*"
 fails tables/figures_log_missing {tables::read_figures [file join $datasheet_cases no_such.log] {gain_pin_db}} "missing data file*"
 
-# limits, misses and signoff's own verdicts
-set specs [tables::read_limits [file join $datasheet_cases limits.toml]]
-equal tables/limit_within {tables::limit_text [tables::spec_named $specs gain]} "within 0.3"
-equal tables/limit_at_least {tables::limit_text [tables::spec_named $specs bandwidth]} "at least 5"
-equal tables/limit_at_most {tables::limit_text [tables::spec_named $specs thd]} "at most -75"
-equal tables/limit_range {tables::limit_text {min 17.7 max 18.3}} "17.7 to 18.3"
-equal tables/miss_below_min {tables::misses_of $records [tables::spec_named $specs bandwidth_8mhz]} {ss_cold 7.25}
-equal tables/miss_above_max {tables::misses_of $records [tables::spec_named $specs thd]} {ss_cold -70.5}
-equal tables/no_miss {tables::misses_of $records [tables::spec_named $specs bandwidth]} {}
-set status [tables::read_status [file join $datasheet_cases table.md]]
-equal tables/judged_like_signoff {dict get [tables::judge test $records $specs $status {}] thd} {ss_cold -70.5}
-fails tables/verdict_disagrees {tables::judge test $records $specs [dict set status "THD at 1 MHz" "met on the schematic"] {}} "*reads 'met on the schematic'*"
+# signoff's own table.md and report.json: limits, places and statuses by row name
+set table [file join $datasheet_cases table.md]
+set report [file join $datasheet_cases report.json]
+equal tables/table_columns {dict get [lindex [tables::read_table $table] 2] where} ss_cold
+equal tables/table_escaped_bar {dict get [lindex [tables::read_table $table] 3] about} "Gain error of each code | 100 kHz"
+equal tables/table_stretch {lmap row [tables::read_table $table] {dict get $row stretch}} {0 1 0 0 0}
+equal tables/report_verdict {dict get [tables::read_report $report] verdict} FAIL
+equal tables/report_rows {lmap entry [dict get [tables::read_report $report] binding] {dict get $entry name}} {bandwidth thd gain power}
+set run [dict get [tables::read_run $table $report] rows]
+set data [dict create pinion_gain [dict create rows $run records $records] pg_margins [dict create rows {}]]
+equal tables/rows_by_name {dict keys $run} {bandwidth bandwidth_8mhz thd gain power}
+equal tables/row_met {dict get $run bandwidth missed} 0
+equal tables/row_failed {dict get $run thd missed} 1
+equal tables/stretch_row_missed {dict get $run bandwidth_8mhz missed} 1
+equal tables/row_not_measured {list [dict get $run power missed] [tables::measured $data pinion_gain power]} {1 0}
+fails tables/row_not_reported {tables::rows_of $data pinion_gain noise} "signoff reports no row noise*"
+
+# a miss is marked only where signoff names it: ss_hot (7.5 MHz) is not
+equal tables/marked_where_named {tables::readme_cells [tables::by_corner $records bandwidth_8mhz] s3 \
+    [tables::marked [tables::rows_of $data pinion_gain bandwidth_8mhz]]} {10.5 **7.25** 13.0 7.50 16.8}
+equal tables/met_not_marked {tables::marked [tables::rows_of $data pinion_gain bandwidth gain]} {}
+equal tables/status_met {tables::readme_status [tables::rows_of $data pinion_gain gain] "test remark"} \
+    "met on the schematic (test remark)"
+equal tables/status_missed {tables::readme_status [tables::rows_of $data pinion_gain thd]} \
+    "missed on the schematic at ss_cold"
+equal tables/status_stretch_after_met {tables::readme_status [tables::rows_of $data pinion_gain bandwidth bandwidth_8mhz]} \
+    "met on the schematic; missed on the schematic at ss_cold (stretch)"
+equal tables/misses_listed {tables::all_misses $data} \
+    {{pinion_gain:bandwidth_8mhz ss_cold 7.25 {at least 8} 1 MHz} {pinion_gain:thd ss_cold -70.5 {at most -75} 0 dBc}}
+
+# signoff's limit text in the datasheet's words
+equal tables/limit_within {tables::limit_of $data pinion_gain gain} "within 0.3"
+equal tables/limit_at_least {tables::limit_of $data pinion_gain bandwidth} "at least 5"
+equal tables/limit_at_most {tables::limit_of $data pinion_gain thd} "at most -75"
+equal tables/limit_range {tables::limit_text "at least 17.7, at most 18.3"} "17.7 to 18.3"
+fails tables/limit_unread {tables::limit_text "at most fast"} "unread limit*"
+
+# missing, garbled and cut-short runs
+fails tables/table_missing {tables::read_run [file join $datasheet_cases no_such.md] $report} "missing data file*"
+fails tables/report_missing {tables::read_run $table [file join $datasheet_cases no_such.json]} "missing data file*"
+fails tables/table_garbled {tables::read_table [file join $datasheet_cases table_garbled.md]} "*line 4: expected 8 columns*"
+fails tables/table_cut_short {tables::read_table [file join $datasheet_cases table_cut.md]} "*cut short*"
+fails tables/table_row_lost {tables::read_run [file join $datasheet_cases table_short.md] $report} "*binding rows that*lacks: power"
+fails tables/report_cut_short {tables::read_report [file join $datasheet_cases report_cut.json]} "*not a report.json of signoff"
+fails tables/report_without_spec {tables::read_report [file join $datasheet_cases report_no_spec.json]} "*has no spec check"
+fails tables/table_not_signoffs {tables::read_table [file join $datasheet_cases values.csv]} "*not a table.md of signoff"
 
 # number styles
 equal tables/three_digits_keep_zero {tables::styled 7.80334 s3} 7.80
