@@ -10,15 +10,23 @@ all: test
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# pg_core drawn from the kit's generators into build/layout/pg_core.gds
-layout:
-	@mkdir -p build && rm -f build/layout/pg_core.gds
-	$(MAGIC) layout/pg_core.tcl < /dev/null > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/pg_core.gds || { echo "layout: no build/layout/pg_core.gds"; exit 1; }
+# pg_core and pg_bias drawn from the kit's generators, then placed as one macro with its LEF:
+# build/layout/pg_core.gds, pg_bias.gds, pinion_gain.gds and pinion_gain.lef
+LAYOUTS := pg_core pg_bias pinion_gain
 
-# The picture of the drawn core in the datasheet and design notes
+layout:
+	@mkdir -p build/layout && rm -f $(LAYOUTS:%=build/layout/%.gds) build/layout/pinion_gain.lef
+	@for cell in $(LAYOUTS); do \
+	    echo "magic layout/$$cell.tcl"; \
+	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
+	        || { tail -20 build/layout/$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
+	done
+	@test -s build/layout/pinion_gain.lef || { echo "layout: no build/layout/pinion_gain.lef"; exit 1; }
+
+# The picture of the drawn macro in the datasheet and design notes
 layout_png: layout
-	$(PYTHON_EXE) layout/plot.py build/layout/pg_core.gds doc/pg_core_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/pinion_gain.gds doc/pinion_gain_layout.png
 
 # Whole IP at the typical corner: the function and bandwidth benches, figures printed
 sim: layout

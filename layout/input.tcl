@@ -120,8 +120,8 @@ proc pg_input::draw {} {
     draw::fresh pg_input
 
     # Outline
-    # Everything is mirrored about the pair's centre line except the
-    # reference devices, which sit on the left with the pd and td straps.
+    # Everything is mirrored about the pair's centre line except the vbt
+    # pad and its strap on the left, and the diode fingers in the tail.
     set right_edge 117.5
     set top_edge 60.0
     set pair_left 11.0
@@ -137,11 +137,10 @@ proc pg_input::draw {} {
     set centre [expr {($pair_left + $pair_right) / 2.0}]
 
     # vertical m1 straps, each 1 um wide
-    set td_strap {3.0 4.0}
-    set pd_strap {5.0 6.0}
     set d1_strap {7.0 8.0}
     set tail_left {9.0 10.0}
     set tail_right [list [expr {2 * $centre - 10.0}] [expr {2 * $centre - 9.0}]]
+    set vbt_strap {21.5 22.5}
     set o1_strap [list [expr {2 * $centre - 8.0}] [expr {2 * $centre - 7.0}]]
 
     # Input pair
@@ -258,53 +257,68 @@ proc pg_input::draw {} {
     bus 1.0 $tracks_end $inp_track
 
     # Tail
-    # Two rows of 30 fingers (10 um, L 2 um) facing a shared gate plate. The
-    # first finger of the upper row is the diode Xtaild, the other 59 are
-    # Xtail. Xref stands to their left.
+    # Two rows of 31 fingers (10 um, L 2 um) facing a shared gate plate, 3
+    # of them the diode Xtaild and 59 Xtail. A diode finger can share no
+    # drain stripe with Xtail, so the diode is the first finger of the lower
+    # row and the pair around stripe 23 of the upper row, which puts its
+    # centroid on the centre line. The rows take their drains on opposite
+    # stripes for that.
     set tail_pitch 2.29
-    set tail_width 68.99
+    set tail_fingers 31
+    set tail_width [expr {$tail_fingers * $tail_pitch + 0.29}]
     set tail_x [expr {$centre - $tail_width / 2.0}]
     set tail_end [expr {$tail_x + $tail_width}]
     set tail_height 10.57
-    set ref_x [expr {$tail_x - 2.0 - 4.58}]
     set tail_bottom 4.5
     set lower_y [expr {$tail_bottom + 1.5}]
     set upper_y [expr {$lower_y + $tail_height + 1.4}]
     set tail_top [expr {$upper_y + $tail_height + 1.5}]
     set lower_vss [list [expr {$lower_y + 0.6}] [expr {$lower_y + 4.0}]]
     set lower_tail [list [expr {$lower_y + 4.5}] [expr {$lower_y + 10.0}]]
-    set td_line [list [expr {$lower_y + 10.45}] [expr {$upper_y + 0.13}]]
+    set vbt_line [list [expr {$lower_y + 10.45}] [expr {$upper_y + 0.13}]]
     set upper_tail [list [expr {$upper_y + 0.53}] [expr {$upper_y + 6.03}]]
     set upper_vss [list [expr {$upper_y + 6.53}] [expr {$upper_y + 10.33}]]
+    set diode_lower 0
+    set diode_upper 23
 
-    ring p [expr {$ref_x - 1.5}] $tail_bottom [expr {$tail_end + 1.5}] $tail_top \
+    ring p [expr {$tail_x - 1.5}] $tail_bottom [expr {$tail_end + 1.5}] $tail_top \
         {left right bottom top}
     device tail_lower sky130_fd_pr__nfet_01v8_lvt $tail_x $lower_y 1 \
-        w 10 l 2 nf 30 guard 0 topc 0 ;# Xtail
+        w 10 l 2 nf $tail_fingers guard 0 topc 0 ;# Xtaild (finger 0) and Xtail
     device tail_upper sky130_fd_pr__nfet_01v8_lvt $tail_x $upper_y 0 \
-        w 10 l 2 nf 30 guard 0 topc 0 ;# Xtaild (first finger) and Xtail
-    for {set column 0} {$column <= 30} {incr column} {
+        w 10 l 2 nf $tail_fingers guard 0 topc 0 ;# Xtaild (fingers 22, 23) and Xtail
+
+    # drains on even stripes in the lower row, odd ones in the upper row
+    for {set column 0} {$column <= $tail_fingers} {incr column} {
         set stripe [expr {$tail_x + 0.145 + $column * $tail_pitch}]
         if {$column % 2} {
             stripe_via $stripe {*}$lower_vss
-            stripe_via $stripe {*}$upper_vss
-        } else {
-            stripe_via $stripe {*}$lower_tail
-            if {$column > 0} {
+            if {$column != $diode_upper} {
                 stripe_via $stripe {*}$upper_tail
+            }
+        } else {
+            stripe_via $stripe {*}$upper_vss
+            if {$column != $diode_lower} {
+                stripe_via $stripe {*}$lower_tail
             }
         }
     }
 
-    # gate plate, joined to the drain of the diode finger, out to td
+    # gate plate, joined to the diode's drain stripes, out to vbt
     rect metal1 [expr {$tail_x + 0.03}] [expr {$lower_y + 10.29}] \
         [expr {$tail_end - 0.31}] [expr {$upper_y + 0.28}]
-    rect metal1 [expr {$tail_x + 0.03}] [expr {$upper_y + 0.2}] \
-        [expr {$tail_x + 0.26}] [expr {$upper_y + 0.55}]
-    bus [lindex $td_strap 0] [expr {$tail_x + 4.0}] $td_line
-    via1 [expr {$tail_x + 0.93}] [expr {[lindex $td_line 0] + 0.05}] \
-        [expr {$tail_x + 3.43}] [expr {[lindex $td_line 1] - 0.05}]
-    strap_via $td_strap {*}$td_line
+    foreach {column low high} [list \
+            $diode_lower [expr {$lower_y + 10.02}] [expr {$lower_y + 10.37}] \
+            $diode_upper [expr {$upper_y + 0.2}] [expr {$upper_y + 0.55}]] {
+        set stripe [expr {$tail_x + 0.145 + $column * $tail_pitch}]
+        rect metal1 [expr {$stripe - 0.115}] $low [expr {$stripe + 0.115}] $high
+    }
+    bus [lindex $vbt_strap 0] [expr {$tail_x + 4.0}] $vbt_line
+    via1 [expr {$tail_x + 0.93}] [expr {[lindex $vbt_line 0] + 0.05}] \
+        [expr {$tail_x + 3.43}] [expr {[lindex $vbt_line 1] - 0.05}]
+    strap_via $vbt_strap {*}$vbt_line
+    strap $vbt_strap 0.5 [lindex $vbt_line 1]
+    strap_via $vbt_strap 0.5 1.5
 
     # tail buses out to the straps
     foreach span [list $lower_tail $upper_tail] {
@@ -322,43 +336,21 @@ proc pg_input::draw {} {
     via1 $inset_left [expr {$tail_top - 0.42}] $inset_right [expr {$tail_top - 0.08}]
     via1 $inset_left [expr {$pair_bottom + 0.08}] $inset_right [expr {$pair_bottom + 0.42}]
 
-    # Xref gate to vbn, drain to pd, source to the vss plate
-    device reference sky130_fd_pr__nfet_01v8_lvt $ref_x $lower_y 0 \
-        w 11 l 4 nf 1 guard 0 topc 0 ;# Xref
-    set vbn_x [expr {$ref_x + 2.29}]
-    rect metal1 [expr {$ref_x + 0.31}] [expr {$lower_y - 0.6}] \
-        [expr {$ref_x + 4.27}] [expr {$lower_y + 0.28}]
-    via1 [expr {$vbn_x - 0.65}] [expr {$lower_y - 0.55}] \
-        [expr {$vbn_x + 0.65}] [expr {$lower_y + 0.23}]
-    rect metal2 [expr {$vbn_x - 0.7}] 0.0 [expr {$vbn_x + 0.7}] [expr {$lower_y + 0.26}]
-    set pd_low [expr {$lower_y + 1.0}]
-    set pd_high [expr {$lower_y + 3.0}]
-    stripe_via [expr {$ref_x + 0.145}] $pd_low $pd_high
-    bus [lindex $pd_strap 0] [expr {$ref_x + 0.4}] [list $pd_low $pd_high]
-    strap_via $pd_strap $pd_low $pd_high
-    stripe_via [expr {$ref_x + 4.435}] {*}$lower_vss
-    bus [expr {$ref_x + 4.2}] $tail_x $lower_vss
-
-    # Mirror load and reference pair in one n-well
+    # Mirror load
     # Xld and Xlo share 22 fingers (5 um, L 1 um). Drain stripes go to Xld
     # (A) and Xlo (B) in turn, so the fingers run A BB AA .. BB AA B with the
-    # gates all on d1. Xrefd and Xrefm take four fingers (5 um, L 2 um) as
-    # A BB A.
+    # gates all on d1.
     set mirror_pitch 1.29
     set mirror_width 29.03
     set mirror_x [expr {$centre - $mirror_width / 2.0}]
     set mirror_end [expr {$mirror_x + $mirror_width}]
-    set refp_pitch 2.29
-    set refp_x [expr {$mirror_x - 2.0 - 9.81}]
     set well_bottom [expr {$pair_top + 1.5}]
     set mirror_y [expr {$well_bottom + 1.7}]
     set well_top [expr {$mirror_y + 5.81 + 1.5}]
-    set well_left [expr {$refp_x - 1.5}]
+    set well_left [expr {$mirror_x - 1.5}]
     set well_right [expr {$mirror_end + 1.5}]
-    set pd_line [list [expr {$mirror_y - 0.6}] [expr {$mirror_y + 0.02}]]
     set d1_bus [list [expr {$mirror_y + 0.7}] [expr {$mirror_y + 1.9}]]
     set o1_bus [list [expr {$mirror_y + 2.3}] [expr {$mirror_y + 3.5}]]
-    set td_bus $o1_bus
     set vdd_bus [list [expr {$mirror_y + 3.9}] [expr {$mirror_y + 5.42}]]
 
     rect nwell [expr {$well_left - 0.18}] [expr {$well_bottom - 0.18}] \
@@ -366,14 +358,11 @@ proc pg_input::draw {} {
     ring n $well_left $well_bottom $well_right $well_top {top}
     device mirror sky130_fd_pr__pfet_01v8_lvt $mirror_x $mirror_y 0 \
         w 5 l 1 nf 22 guard 0 topc 0 ;# Xld and Xlo
-    device reference_pair sky130_fd_pr__pfet_01v8_lvt $refp_x $mirror_y 0 \
-        w 5 l 2 nf 4 guard 0 topc 0 ;# Xrefd and Xrefm
 
-    # gate bars, each joined to its diode's drain stripes
+    # gate bar, joined to the diode's drain stripes
     set bar_low [expr {$mirror_y - 0.6}]
     set bar_high [expr {$mirror_y + 0.295}]
     rect metal1 [expr {$mirror_x + 0.21}] $bar_low [expr {$mirror_end - 0.49}] $bar_high
-    rect metal1 [expr {$refp_x + 0.21}] $bar_low [expr {$refp_x + 9.6}] $bar_high
 
     for {set column 0} {$column <= 22} {incr column} {
         set stripe [expr {$mirror_x + 0.325 + $column * $mirror_pitch}]
@@ -387,29 +376,12 @@ proc pg_input::draw {} {
             default {stripe_via $stripe {*}$vdd_bus}
         }
     }
-    for {set column 0} {$column <= 4} {incr column} {
-        set stripe [expr {$refp_x + 0.325 + $column * $refp_pitch}]
-        switch $column {
-            0 - 4 {
-                rect metal1 [expr {$stripe - 0.115}] [expr {$bar_high - 0.1}] \
-                    [expr {$stripe + 0.115}] [expr {$mirror_y + 0.55}]
-            }
-            2 {stripe_via $stripe {*}$td_bus}
-            default {stripe_via $stripe {*}$vdd_bus}
-        }
-    }
 
-    # d1, o1, td and pd out to their straps
+    # d1 and o1 out to their straps
     bus [lindex $d1_strap 0] $mirror_end $d1_bus
     strap_via $d1_strap {*}$d1_bus
     bus $mirror_x [lindex $o1_strap 1] $o1_bus
     strap_via $o1_strap {*}$o1_bus
-    bus [lindex $td_strap 0] [expr {$refp_x + 5.0}] $td_bus
-    strap_via $td_strap {*}$td_bus
-    bus [lindex $pd_strap 0] [expr {$refp_x + 3.26}] $pd_line
-    via1 [expr {$refp_x + 0.76}] [expr {[lindex $pd_line 0] + 0.05}] \
-        [expr {$refp_x + 2.76}] [expr {[lindex $pd_line 1] - 0.05}]
-    strap_via $pd_strap {*}$pd_line
 
     # vdd plate over the sources and the ring's top side
     rect metal2 $well_left [lindex $vdd_bus 0] $well_right $top_edge
@@ -424,8 +396,6 @@ proc pg_input::draw {} {
     strap $tail_right {*}$tail_span
     strap $d1_strap [lindex [dict get $lower_buses d1] 0] [lindex $d1_bus 1]
     strap $o1_strap [lindex [dict get $lower_buses o1] 0] [lindex $o1_bus 1]
-    strap $pd_strap $pd_low [lindex $pd_line 1]
-    strap $td_strap [lindex $td_line 0] [lindex $td_bus 1]
 
     # o1 out to the right edge
     set o1_pin [list [expr {$channel + 0.89}] [expr {$channel + 1.89}]]
@@ -435,7 +405,7 @@ proc pg_input::draw {} {
     # Pins, centred on the 0.5 um grid
     pad vdd $centre [expr {$top_edge - 2.0}] 6.0 4.0
     pad vss $centre 2.0 6.0 4.0
-    pad vbn $vbn_x 1.0 2.0 2.0
+    pad vbt 22.0 1.0 2.0 2.0
     pad inp 1.0 [expr {$channel - 0.11}] 2.0 2.0
     pad inn 1.0 [expr {$channel + 2.89}] 2.0 2.0
     pad o1 [expr {$right_edge - 1.0}] [expr {$channel + 1.39}] 2.0 2.0

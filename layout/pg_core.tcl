@@ -15,28 +15,9 @@ namespace eval core {}
 
 interp alias {} core::um {} draw::um
 interp alias {} core::rect {} draw::rect
-
-# Wires are centred on their track, 1 um wide unless given
-proc core::hwire {layer x1 x2 y {width 1.0}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc core::vwire {layer x y1 y2 {width 1.0}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-# Metal3 to metal4 on a square of the given size
-proc core::via3 {x y {size 1.0}} {
-    set half [expr {$size / 2.0}]
-    rect metal3 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    rect metal4 [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-    set inner [expr {$half - 0.1}]
-    rect via3 [expr {$x - $inner}] [expr {$y - $inner}] [expr {$x + $inner}] [expr {$y + $inner}]
-}
+interp alias {} core::hwire {} draw::hwire
+interp alias {} core::vwire {} draw::vwire
+interp alias {} core::via3 {} draw::via3
 
 # Metal3 up or down from x1 y1 to a metal4 run at y, across to x2, and metal3 on to x2 y2
 proc core::bridge {x1 y1 x2 y2 y} {
@@ -57,10 +38,7 @@ proc core::place {cell name x y} {
 
 # Port label on a metal3 square centred at x y
 proc core::pin {net x y} {
-    rect metal3 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
-    box values [um [expr {$x - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$x + 1.0}]] [um [expr {$y + 1.0}]]
-    label $net FreeSans 0.1 0 0 0 c metal3
-    port make
+    draw::pin $net metal3 $x $y
 }
 
 # Draw the regions, each into its own cell
@@ -161,13 +139,15 @@ lassign [at output 95.0 34.0] x1 y1
 lassign [at miller 91.0 1.5] x2 y2
 core::vwire metal3 $x1 $y1 $y2
 
-# Bias lines from the bottom edge. vbn crosses under vbp on metal4.
+# Bias lines to the bottom edge, in pg_bias's pin order (vbt, vbn, vbp) from the left.
+# vbn crosses under vbp on metal4.
 set low -14.0
 set bottom -17.0
+set vbn_x 261.0
+lassign [at input 22.0 1.0] x1 y1
+core::vwire metal3 $x1 $y1 $bottom
 lassign [at output 6.0 1.0] x1 y1
-lassign [at input 22.0 1.0] x2 y2
-core::bridge $x1 $y1 $x2 $y2 $low
-core::vwire metal3 $x2 $low $bottom
+core::bridge $x1 $y1 $vbn_x $bottom $low
 lassign [at output 3.0 1.0] x1 y1
 core::vwire metal3 $x1 $y1 $bottom
 
@@ -178,7 +158,8 @@ lassign [at network 1.0 54.0] px py; core::pin code0 $px $py
 lassign [at network 1.0 70.0] px py; core::pin code1 $px $py
 core::pin vcm $jog 19.5
 lassign [at output 95.0 19.0] px py; core::pin out $px $py
-lassign [at input 22.0 1.0] px py; core::pin vbn $px $bottom
+lassign [at input 22.0 1.0] px py; core::pin vbt $px $bottom
+core::pin vbn $vbn_x $bottom
 lassign [at output 3.0 1.0] px py; core::pin vbp $px $bottom
 foreach {net y} [list vdd $vdd_rail vss $vss_rail] {
     box values [core::um 1.0] [core::um [expr {$y - 1.0}]] [core::um 3.0] [core::um [expr {$y + 1.0}]]
