@@ -3,6 +3,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN := signoff/pinion_gain.toml
+SIM_JOBS ?= 2
 
 .PHONY: all layout layout_png sim breakdown crossings datasheet unit test signoff clean
 
@@ -15,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 LAYOUTS := pg_core pg_bias pinion_gain
 
 layout:
-	@mkdir -p build/layout && rm -f $(LAYOUTS:%=build/layout/%.gds) build/layout/pinion_gain.lef
+	@rm -rf build/layout && mkdir -p build/layout
 	@for cell in $(LAYOUTS); do \
 	    echo "magic layout/$$cell.tcl"; \
 	    $(MAGIC) layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1 \
@@ -42,22 +43,21 @@ breakdown:
 	$(SIGNOFF) sim $(MAIN) openloop23 --schematic --corner tt
 	$(SIGNOFF) sim $(MAIN) openloop23 --schematic --corner ss_cold
 
-# Crossings outside the signed-off corners, one run of each bench, recorded in doc/crossings.rst
-CROSSINGS := ff_hot_lowv ss_cold_highv ss_cold_plow ss_hot_plow ff_hot_phigh ff_cold_phigh
+# Crossings outside the signed-off corners, one run of each bench at each, recorded in
+# doc/crossings.rst. A bench that fails or misses still lets the others run.
+CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ss_hot_plow,ff_hot_phigh,ff_cold_phigh
 CROSSING_BENCHES := gain bandwidth loop thd noise startup function
 
 crossings: layout
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	    for bench in $(CROSSING_BENCHES); do \
-	        echo "== $$bench at $$corner"; \
-	        $(SIGNOFF) sim crossings/pinion_gain.toml $$bench --corner $$corner --samples 0 \
-	            || echo "== $$bench at $$corner: exit $$?"; \
-	    done; \
-	    echo "== op at $$corner"; \
-	    $(SIGNOFF) sim crossings/pg_margins.toml op --corner $$corner --samples 0 \
-	        || echo "== op at $$corner: exit $$?"; \
+	@for bench in $(CROSSING_BENCHES); do \
+	    echo "== $$bench"; \
+	    $(SIGNOFF) sim crossings/pinion_gain.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        -j $(SIM_JOBS) --out build/crossings/$$bench || echo "== $$bench: exit $$?"; \
 	done 2>&1 | tee build/crossings/crossings.log
+	@{ echo "== op"; $(SIGNOFF) sim crossings/pg_margins.toml op --corner $(CROSSINGS) --samples 0 \
+	    -j $(SIM_JOBS) --out build/crossings/op || echo "== op: exit $$?"; } 2>&1 \
+	    | tee -a build/crossings/crossings.log
 
 # Datasheet curves and tables from fresh runs: both whole runs, the datasheet benches at their
 # corners, then the data files, doc/plots/*.png, doc/characteristics.rst and the README's results.
@@ -69,7 +69,6 @@ THD_FREQUENCIES := 1e5,2e5,5e5,1e6,2e6,3e6
 THD_LEVELS := 0.2,0.4,0.6,0.8,1.0,1.2,1.4,1.6
 TRANSISTOR_PLOTS := response loop noise psrr thd_frequency
 MODEL_PLOTS := thd_level step clipping
-SIM_JOBS ?= 2
 
 datasheet:
 	@command -v gnuplot >/dev/null || { echo "datasheet: gnuplot is not installed (Debian package gnuplot-nox draws the curves)"; exit 1; }

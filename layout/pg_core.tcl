@@ -1,8 +1,10 @@
 # pg_core: the regions placed and the wires between them, written to build/layout/pg_core.gds
 # Run from the project's root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pg_core.tcl
 
+# Each block is drawn in a folder of its own, so no cell left on disk by another block's run
+# is loaded in place of a fresh one.
 set root [file normalize [file join [file dirname [info script]] ..]]
-set out [file join $root build layout]
+set out [file join $root build layout pg_core]
 file mkdir $out
 cd $out
 
@@ -176,5 +178,5 @@ foreach {net x y} [list x 122.0 38.5 o1 $o1_rise 60.0 gn $gn_rise 60.0] {
 select top cell
 save pg_core
 writeall force
-gds write pg_core.gds
+gds write ../pg_core.gds
 quit -noprompt
