@@ -127,11 +127,11 @@ proc bench_op {} {
     lassign [measure::extreme $margins smallest] name value
     puts "smallest margin: $name"
     array set current [measure::read_printed [file join $::folder currents.txt]]
-    foreach branch {tail_ua second_ua top_ua reference_ua} {
+    foreach branch {tail_ua second_ua top_ua reference_ua pullup_ua} {
         if {![info exists current($branch)]} {
             error "currents.txt has no $branch"
         }
-        puts [format "current %s: %.1f uA" [string map {_ua ""} $branch] $current($branch)]
+        puts [format "current %s: %.3g uA" [string map {_ua ""} $branch] $current($branch)]
     }
     figure margin_mv [expr {$value*1e3}]
     if {![info exists current(output_ua)]} {

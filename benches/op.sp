@@ -40,7 +40,9 @@ let second_ua = abs(@m.xdut.xcore.xamp.xsecond.xcs.msky130_fd_pr__pfet_01v8_lvt[
 let top_ua = abs(@m.xdut.xcore.xamp.xoutput.xtop.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let output_ua = abs(@m.xdut.xcore.xamp.xoutput.xpout.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
 let reference_ua = abs(@m.xdut.xbias.xmndiode.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
-print tail_ua second_ua top_ua output_ua reference_ua > currents.txt
+* at idle the sense device holds kick low and carries the whole pull-up current
+let pullup_ua = abs(@m.xdut.xbias.xmsense.msky130_fd_pr__nfet_01v8_lvt[id])*1e6
+print tail_ua second_ua top_ua output_ua reference_ua pullup_ua > currents.txt
 
 * input offset, inverting input against non-inverting input in closed loop
 let offset_mv = (v(xdut.xcore.x) - v(vcm))*1e3

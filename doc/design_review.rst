@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it. Each row below gives the
 failing case, how serious it is, what was changed, and the bench or test that now covers
-it. Rows marked "open" are on the pending list (``signoff/pending``).
+it. Rows marked "open" are on the pending list (``signoff/pending``). The rows of the
+fully differential version are covered when that version is built.
 
 .. list-table::
    :header-rows: 1
@@ -80,11 +81,12 @@ it. Rows marked "open" are on the pending list (``signoff/pending``).
        current settles at once, and a start-up branch that never turns off settles to a
        wrong current.
      - serious
-     - The figure reads 999 when the final current is more than 10% from its design
-       value or the start-up branch still carries over 1% of a core branch. A second run
-       starts from the zero-current state.
+     - The figure reads 999 when the final current is more than 10% from the bias's own
+       on-state current or the start-up branch is still on at the end of the run (first
+       read from the injector's current, now from the kick node, see row 25). A second
+       run starts from the zero-current state.
      - ``startup`` bench at every corner; tests ``figures/startup_*``; planted fault
-       (open)
+       ``startup_never_off``
    * - 10
      - At mid-rail at ss_cold the mux PMOS is off and the NMOS has 80 mV of overdrive,
        so the mux is about 500 ohm, and small shunt switches would move the noise gain.
@@ -220,3 +222,92 @@ sign-off tool's rules.
        Model).
      - ``model_bandwidth`` row at five corners; tests ``fit/level_*``, ``fit/loop_zero_*``,
        ``fit/level_point_*``
+
+Third round
+-----------
+
+Before the rest of the IP was drawn, the drawn core and its figures were read, the project
+was run on a clean clone, and the plan for the whole IP drawn and for the fully differential
+version was read against the built cells and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - A bias core moved deeper into weak inversion does not reach the tail, because
+       pg_input copied vbn through an 11/4 um device against the 20/1 um core diode, and
+       with unequal L that copy ratio falls as the temperature rises. The tail rose only
+       9% from ss_cold to ss_hot, and ss_hot stayed near 7.3 MHz against the 8 MHz
+       stretch row.
+     - serious
+     - pg_bias sends the tail its own current, a cascoded copy of the weak-inversion core,
+       on a new port vbt into the tail diode, and pg_core was redrawn for it. The tail
+       now rises 28% from ss_cold to ss_hot on the schematic op run, against the 25% that
+       was asked before drawing.
+     - ``op`` bench tail currents (design notes, Bias); ``bandwidth`` and
+       ``bandwidth_8mhz`` rows at five corners on both extracted leaves; ``bandwidth``
+       of the extracted macro
+   * - 25
+     - A core with less current per square leaves the start-up injector on: a 1/1 um
+       sense device sinks no more than the pull-up, so kick stays high at every corner,
+       as under the planted fault.
+     - serious
+     - The sense device is one 10 um finger of the core diode, three times the pull-up
+       or more at every corner. The cascode-bias legs keep their density because vbn is
+       now a diode of its own at the old density; the PMOS cascode leg moved to the core
+       diode (design notes, design failures).
+     - ``startup`` row at five corners in ``signoff/pinion_gain.toml`` and in the drawn
+       bias's own ``signoff/pg_bias.toml``
+   * - 26
+     - Once pg_bias is drawn, only an ``@m`` probe of the injector's current tells the
+       never-off start-up from a clean one (the on-state reference run carries the same
+       fault), and ``@m`` probes into an extracted block fail.
+     - minor
+     - pg_bias labels kick and the core diode vbc. The startup bench reads its own sense
+       source and labelled nets only, and prints 999 while v(kick) is above vdd/2 at the
+       end of a run.
+     - tests ``figures/startup_kick_*``; ``[[fault]] startup_never_off`` with both views
+       patched
+   * - 27
+     - Moving the output stage to a leg with a resistor of its own would take it out of
+       reach of the half-length resistor fault, which is caught by the power row.
+     - minor
+     - Every leg of pg_bias stays on the one source resistor, and the fault patches the
+       schematic and the layout script alike.
+     - ``[[fault]] bias_resistor_half_length`` fails ``spec:power``
+   * - 28
+     - A LEF written by Magic obstructs only the layers the cell draws, so an integrator
+       could route metal 5 over x and the Cm1 top plates.
+     - minor
+     - The macro script adds a metal-5 obstruction over the whole macro.
+     - ``lef`` check of ``signoff/pinion_gain_macro.toml``; ``layout/pinion_gain.tcl``
+   * - 29
+     - In the fully differential version, a common-mode injection between out and fb
+       cannot see the CMFB loop when pg_cmfb senses outp and outn inside the amplifier.
+     - serious
+     - pg_cmfb senses fbp and fbn, so one break opens both loops.
+     - open: the fully differential version is not built
+   * - 30
+     - In the fully differential version, CMFB poles at 4 times the common-mode crossover
+       cost 28 degrees, which leaves about 45 to 50 degrees of margin.
+     - serious
+     - Each CMFB pole 10 times the common-mode crossover or more, and that crossover at
+       half the differential one or below.
+     - open: the fully differential version is not built
+   * - 31
+     - In the fully differential version, loads biased from vbp against a tail on its own
+       chain are up to 17 uA apart, 40 mV of output common mode against a 20 mV row.
+     - serious
+     - Loads mirrored from a copy of the tail's own current, or an integrating CMFB path.
+     - open: the fully differential version is not built
+   * - 32
+     - A differential output stage at 200 uA a side would idle near 134 uA at ss_cold.
+     - minor
+     - Budget of 220 uA a side at tt.
+     - open: the fully differential version is not built

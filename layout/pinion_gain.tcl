@@ -117,10 +117,10 @@ set bias_rail_left [expr {[lindex $origin(pg_bias) 0] + $bias_left}]
 set bias_rail_right [expr {[lindex $origin(pg_bias) 0] + $bias_right}]
 set vdd_join [expr {$right - 4.0}]
 set vss_join [expr {$left + 2.0}]
-draw::hwire metal4 $core_right $right $core_vdd 4.0
+draw::rect metal4 $core_right [expr {$core_vdd - 2.0}] $right [expr {$core_vdd + 2.0}]
 draw::hwire metal4 $bias_rail_right $vdd_join $bias_vdd 4.0
 draw::vwire metal4 $vdd_join $core_vdd $bias_vdd 4.0
-draw::hwire metal4 $left $core_left $core_vss 4.0
+draw::rect metal4 $left [expr {$core_vss - 2.0}] $core_left [expr {$core_vss + 2.0}]
 draw::hwire metal4 $vss_join $bias_rail_left $bias_vss 4.0
 draw::vwire metal4 $vss_join $core_vss $bias_vss 4.0
 

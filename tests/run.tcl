@@ -359,7 +359,7 @@ proc op_folder {name margins shunt_a shunt_b {offset_mv -1.25}} {
     }
     close $channel
     set channel [open [file join $folder currents.txt] w]
-    puts $channel "tail_ua = 3.2e+02\nsecond_ua = 60\ntop_ua = 60\noutput_ua = 2.65e+02\nreference_ua = 2.0e+01"
+    puts $channel "tail_ua = 3.2e+02\nsecond_ua = 60\ntop_ua = 60\noutput_ua = 2.65e+02\nreference_ua = 2.0e+01\npullup_ua = 0.3"
     close $channel
     set channel [open [file join $folder offset.txt] w]
     puts $channel "offset_mv = $offset_mv"
