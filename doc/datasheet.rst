@@ -6,12 +6,13 @@ patch, in SKY130 at 1.8 V. It takes the LNA output through about 200 ohm and dri
 sampling capacitor of the ADC that follows, at 0, 6, 12 or 18 dB set by two static code pins.
 The amplifier is inverting: an res_high_po network with transmission-gate code switches sits
 around a three-stage nested-Miller opamp, biased from its own constant-gm reference. At the 18
-dB code it has a closed-loop bandwidth of 7.3 MHz at the slowest corner and 10.8 MHz at typical,
-into 2 pF, from 1.46 mW.
+dB code it has a closed-loop bandwidth of 8.2 MHz at the slowest corner and 11.4 MHz at typical,
+into 2 pF, from 1.54 mW.
 
-The core (opamp and gain network) is drawn in Magic and every figure of the transistors below
-comes from its capacitance-only extraction, with the bias block as a schematic, unless it is
-marked schematic. Figures marked model come from the real-number model described below.
+The whole IP is drawn in Magic as one macro with a LEF abstract. Every figure of the
+transistors below comes from the capacitance-only extractions of its two blocks, the core
+(opamp and gain network) and the bias, unless it is marked schematic. Figures marked model
+come from the real-number model described below.
 
 Pins
 ----
@@ -79,43 +80,43 @@ runs, using the plot scripts in ``doc/plots/``.
 
 .. figure:: plots/response.png
 
-   Closed-loop response of every code from the ``in`` pin, tt, extracted core
+   Closed-loop response of every code from the ``in`` pin, tt, extracted
    (``signoff sim signoff/pinion_gain.toml response``).
 
 .. figure:: plots/loop.png
 
    Loop gain and phase of every code by Middlebrook injection between out and fb, tt,
-   extracted core (loop bench). The lowest phase margin belongs to code 3.
+   extracted (loop bench). The lowest phase margin belongs to code 3.
 
 .. figure:: plots/thd_frequency.png
 
-   THD against frequency at 0.8 Vpp out, 18 dB code, tt, extracted core (thd_sweep bench).
+   THD against frequency at 0.8 Vpp out, 18 dB code, tt, extracted (thd_sweep bench).
 
 .. figure:: plots/thd_level.png
 
-   THD against output level at 1 MHz, 18 dB code, tt. The points are the extracted core
+   THD against output level at 1 MHz, 18 dB code, tt. The points are the extracted blocks
    (thd_sweep bench). The fine sweep is the model, which is linear until it clips, so it
    shows only where clipping starts.
 
 .. figure:: plots/step.png
 
-   A 1 V output step at code 0, the extracted core against the model in Icarus, tt, from the
+   A 1 V output step at code 0, the extracted blocks against the model in Icarus, tt, from the
    model bench. The transistors' small bump at the edge is the input coupling straight through
    the network, which the model does not hold.
 
 .. figure:: plots/clipping.png
 
-   DC transfer at code 3, overdriven, extracted core (model bench) and model.
+   DC transfer at code 3, overdriven, extracted (model bench) and model.
 
 .. figure:: plots/noise.png
 
-   Input-referred noise against frequency, 18 dB code, at 27 C and 85 C, extracted core,
+   Input-referred noise against frequency, 18 dB code, at 27 C and 85 C, extracted,
    ngspice .noise estimate with the 200 ohm source noiseless (noise_curve bench).
 
 .. figure:: plots/psrr.png
 
    Rejection of the supply, referred to the ``in`` pin, 18 dB code, at the five corners,
-   extracted core (psrr bench).
+   extracted (psrr bench).
 
 Behavioural model
 -----------------
@@ -136,38 +137,62 @@ gain and two poles, the slew limits of the output and its clip levels:
 It updates every 100 ps and runs unchanged in Icarus Verilog (``iverilog -g2012``, then
 ``vvp -n``) and Verilator (``verilator --binary --timing``). Its parameters are module
 parameters. The command bench ``model`` fits them at each corner from runs on the extracted
-core's own ports and writes them as ``model_params.svh`` in its run folder
+core's own ports, with the extracted bias, and writes them as ``model_params.svh`` in its run folder
 (``build/signoff/pinion_gain/spec/model/CORNER/``), which ``model/pinion_gain_tb.sv`` includes.
 The defaults in the model are near the typical corner.
 
 The model's 18 dB bandwidth is within 10% of the transistors' at every corner (the model row
-of the tables above, 3.3% at worst at ff_cold). It has no noise, no distortion below
+of the tables above, 4.2% at worst at ff_hot). It has no noise, no distortion below
 clipping, no supply dependence and no path from the input to the output around the opamp, and
 its own step is slower at the start than the transistors' (see the step curve).
 
 Layout
 ------
 
-.. figure:: pg_core_layout.png
+.. figure:: pinion_gain_layout.png
 
-   The drawn core (opamp, Miller capacitors and gain network), 64,500 um2, from
-   ``make layout_png``.
+   The macro, pg_core above and pg_bias below, 385 x 230.7 um, from ``make layout_png``.
 
-The core is drawn with a common-centroid input pair, an interdigitated resistor array with
-dummies, and the Miller capacitors above the output stage with their bottom plates on out. It
-is clean in DRC and matches its schematic in LVS (``signoff run signoff/pg_core.toml``). The
-bias block is still a schematic.
+The IP is one macro, ``pinion_gain``, of 385 x 230.7 um (89,758 um2). It holds the core
+(opamp, Miller capacitors and gain network, 64,500 um2), drawn with a common-centroid input
+pair, an interdigitated resistor array with dummies and the Miller capacitors above the output
+stage with their bottom plates on out, and the bias (5,493 um2), drawn with a common-centroid
+K = 4 core and an interdigitated PMOS mirror. fb is tied to out inside the macro. ``make
+layout`` writes ``build/layout/pinion_gain.gds`` and the abstract
+``build/layout/pinion_gain.lef`` (CLASS BLOCK), which are build products and are not kept in
+the repository. The LEF obstructs every drawn layer except at the pins, and metal 5 over the
+whole macro, so no wire of the integrator's may run over the macro on metals 1 to 5. The macro
+is clean in DRC, matches the whole schematic in LVS, and passes signoff's LEF check
+(``signoff run signoff/pinion_gain_macro.toml``, which also judges the 18 dB bandwidth of the
+extracted macro at the five corners: 8.23 MHz at worst, at ss_cold).
+
+Pins, in microns from the macro's lower left corner:
+
+======== ======== =========== ============================ =================================
+Pin      Layer    Edge        Shape (x, y)                 Note
+======== ======== =========== ============================ =================================
+in       metal 3  left        0 to 2, 102.0 to 104.0
+code0    metal 3  left        0 to 2, 119.5 to 121.5
+code1    metal 3  left        0 to 2, 135.5 to 137.5
+vss      metal 4  left        0 to 4, 1.5 to 60.5          joins the metal-4 vss rails of
+                                                           both blocks
+vcm      metal 3  bottom      133.5 to 135.5, 0 to 2
+out      metal 3  right       383 to 385, 102.5 to 104.5
+vdd      metal 4  right       368.4 to 385, 146.5 to 150.5 the core's metal-4 vdd rail
+======== ======== =========== ============================ =================================
 
 Misses
 ------
 
 Every miss of the specification's rows at the five corners is listed with its figure in the
-Misses table of the electrical characteristics. The one at the time of writing is the 8 MHz
-stretch bandwidth at ss_hot (ss, 1.62 V, 85 C), where the 18 dB code reaches 7.34 MHz. The
-binding 5 MHz row is met there. Two further shortfalls lie outside the signed-off corners or
-rows:
+electrical characteristics above. At the time of writing there is none: the
+8 MHz stretch bandwidth is met at every corner, 8.23 MHz at worst (ss_cold). Three shortfalls
+lie outside the signed-off rows:
 
-* The model's bandwidth error is 3.3% at ff_cold against an aim of 3% (the row's limit is 10%).
+* The model's bandwidth error is 4.2% at ff_hot and 3.3% at ff_cold against an aim of 3% (the
+  row's limit is 10%).
+* The 18 dB bandwidth spreads 2.01 times from ss_cold to ff_cold against the design's aim of
+  2.0.
 * At the crossing of slow transistors, 1.62 V, -20 C and low resistors, which is not one of the
-  five corners, the project's own headroom margin reads 36.5 mV against 50 mV, at the sink under
+  five corners, the project's own headroom margin reads 39.4 mV against 50 mV, at the sink under
   the output stage's PMOS stack (``make crossings``, schematic).

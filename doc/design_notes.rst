@@ -3,9 +3,9 @@ Design notes
 
 These notes explain how pinion-gain works, how its core is drawn, where it departs from the
 plan, and what went wrong on the way. Every figure names the run that made it and says whether
-it is extracted or schematic. "Extracted" means pg_core as Magic's capacitance-only extraction
-of ``build/layout/pg_core.gds`` with pg_bias as a schematic, which is what
-``signoff run signoff/pinion_gain.toml`` simulates. "Schematic" means both cells as SPICE
+it is extracted or schematic. "Extracted" means pg_core and pg_bias as Magic's
+capacitance-only extractions of ``build/layout/pg_core.gds`` and ``build/layout/pg_bias.gds``,
+which is what ``signoff run signoff/pinion_gain.toml`` simulates. "Schematic" means both cells as SPICE
 netlists without wire loads, as in ``signoff/pg_margins.toml``, ``make breakdown`` and
 ``signoff sim ... --schematic``.
 
@@ -13,12 +13,11 @@ Amplifier
 ---------
 
 The opamp is a three-stage nested-Miller design. The first stage is an nfet_01v8_lvt pair
-(560/0.5 um each) on a 327 uA tail, with a pfet_01v8_lvt mirror load. The pair runs at gm/Id
+(560/0.5 um each) on a 340 uA tail, with a pfet_01v8_lvt mirror load. The pair runs at gm/Id
 of about 23, in weak inversion, because the kit's noise model gives about twice the 2/3-rule
-thermal noise in moderate inversion. The tail is mirrored from its own 10/2 um diode, which is
-fed from vbn through an 11/4 um copy and a PMOS mirror. The long copy keeps 86% of its tt
-current at ss_cold, where an L = 1 um copy kept 71%, and that holds the gain-bandwidth up at
-the slow corner.
+thermal noise in moderate inversion. The tail is mirrored from its own 30/2 um diode, three
+fingers of the tail's own array, which pg_bias feeds with a current proportional to absolute
+temperature on the port vbt (see Bias). gm1 = I/(n kT/q) then follows 1/R alone.
 
 The second stage is a pfet_01v8_lvt common-source device at the same current density as the
 stage-1 mirror diode (3 uA/um), so the systematic offset is near zero. Its current is mirrored
@@ -38,37 +37,87 @@ Branch currents from the op bench (``signoff run signoff/pg_margins.toml``, sche
 =================  ======  =======  ======  ======  =======
 Branch (uA)        tt      ss_cold  ff_hot  ss_hot  ff_cold
 =================  ======  =======  ======  ======  =======
-Input tail         327     277      402     301     371
-Stage 2            61      48       81      58      67
-Top source         60      48       80      57      66
-Output quiescent   265     178      381     232     320
-Bias reference     20.0    15.7     26.8    19.0    22.1
-Supply (mA)        0.81    0.63     1.07    0.74    0.93
+Input tail         340     258      461     330     370
+Stage 2            62      49       82      61      66
+Top source         61      48       81      60      66
+Output quiescent   268     179      383     238     318
+Bias core branch   20.3    15.9     26.9    19.7    21.9
+Supply (mA)        0.86    0.63     1.17    0.81    0.96
 =================  ======  =======  ======  ======  =======
 
-The loop bench (extracted) crosses over at 9.3 MHz at tt for code 3 and at 7.2 MHz for code 0.
+The loop bench (extracted) crosses over at 9.6 MHz at tt for code 3 and at 7.4 MHz for code 0.
 Code 3 crosses higher because the 200 ohm source lowers its noise gain, while the shunts hold
-code 0 at exactly 9. The crossover of code 3 runs from 6.5 MHz at ss_hot to 13.5 MHz at
-ff_cold, and the worst phase margin is 65.7 degrees at ff_cold, code 3.
+code 0 at exactly 9. The crossover of code 3 runs from 7.1 MHz at ss_hot to 13.5 MHz at
+ff_cold, and the worst phase margin is 65.1 degrees at ff_hot, code 3.
 
 Bias
 ----
 
-pg_bias is a beta multiplier with a K = 4 nfet_01v8_lvt core and a 3.0 kohm res_high_po
-source resistor, 20 uA in each branch at tt. We added a cascode to each side of the core, each
-with its own small bias leg. Without them the two branches differed by up to 10% at the
-corners and the vbn branch moved 17% between 1.62 V and 1.98 V. With them the branches match
-within 1% and move 1% over the supply range. The cost is 5 uA: the cell draws 45.2 uA at tt
-(startup bench, schematic) instead of the planned 40 uA.
+pg_bias is a beta multiplier with a K = 4 nfet_01v8_lvt core and a 2.6 kohm res_high_po
+source resistor, 20 uA in each branch at tt. The core devices are wide (100/1 um for the
+diode, 400/1 um for the wide device), so they run at 0.2 uA/um, deep enough in weak inversion
+that the current follows n (kT/q) ln 4 / R. A cascode on each side of the core, each with its
+own small bias leg, keeps the two branches equal over the corners and the supply.
+
+Two legs copy the core current out through cascoded PMOS copies of the vbp diode:
+
+* vbn is a 20/1 um diode of its own, at 1 uA/um, the density the output stage's stack sink
+  and the PMOS cascode leg were sized for. The sinks in pg_core therefore run as before, and
+  only the reference they copy has changed.
+* vbt is 17.5 uA straight into the tail diode of pg_input, so the tail is a scaled copy of
+  the core current with no NMOS copy of unequal L on the way.
+
+The tail used to be copied from vbn through an 11/4 um device against the 20/1 um diode. With
+unequal L that ratio falls as the temperature rises, and the tail rose only 9% from ss_cold to
+ss_hot while kT/q rises 41%, so gm1 and the bandwidth fell by a fifth from cold to hot. The
+op bench (``signoff run signoff/pg_margins.toml``, schematic) before and after:
+
+===================  ==========  ==========  ==========  ==========
+Branch (uA)          ss_cold     ss_hot      ss_cold     ss_hot
+                     before      before      now         now
+===================  ==========  ==========  ==========  ==========
+Input tail           277         301         258         330
+Stage 2              48          58          49          61
+Output quiescent     178         232         179         238
+Bias core branch     15.7        19.0        15.9        19.7
+===================  ==========  ==========  ==========  ==========
+
+The tail now rises 28% from ss_cold to ss_hot. A PTAT current over a res_high_po resistor
+could give at most 34% (kT/q rises 41% and the resistor 5.4%). The core branch itself rises
+24%, and the copies into the tail add 3%, which we did not trace further. Stage 2 and the output stage follow the core current through vbn and vbp,
+and the output stage still idles at 179 uA at ss_cold (the project's own row asks 170).
+
+The bandwidth then spreads as R C times the noise gain, which sets how far apart the corners
+can be. We tried three tail currents at tt on the schematic (``signoff sim`` of the
+bandwidth bench at the five corners; the 367 uA run had a four-finger diode of 8 um fingers
+in place of the final three of 10 um):
+
+=================  ===========  ============  ======
+Tail at tt (uA)    Lowest       Highest       Ratio
+=================  ===========  ============  ======
+390                9.98 ss_cold 20.5 ff_hot   2.06
+367                9.22 ss_cold 18.6 ff_hot   2.01
+340                8.36 ss_cold 16.6 ff_cold  1.99
+=================  ===========  ============  ======
+
+A larger tail lifts the fast corners more than the slow ones, because their phase margin is
+lower and the closed loop peaks. We kept 340 uA. Extracted with both leaves, the bandwidth runs
+from 8.23 MHz (ss_cold) to 16.5 MHz (ff_cold), 2.01 times, so the plan's aim of 2.0 times is
+missed by 0.3% while the 8 MHz stretch row is met at every corner.
 
 The start-up circuit is an always-on pull-up of two pfet_01v8 0.42/20 devices in series
-(0.15 to 0.42 uA over the corners) into a node that a small sense device pulls low once the
-core runs. While that node is high, XMstart pulls current out of vbp into vbn. Once running,
-its gate sits about 0.5 V below its source and it carries nothing measurable. The startup
-bench shows the bias settled before the end of the 10 us ramp at every corner, and settled
-0.05 to 0.26 us after release from the zero-current state. The bench takes its reference
-current from a third run in the same deck, in which vbn and vbp are held near their on-state
-voltages until 2 us and then let go, so the check holds at any corner, temperature and supply.
+(0.15 to 0.46 uA over the corners, op bench) into the node kick, which a sense device on the
+core diode pulls low once the core runs. While kick is high, XMstart pulls current out of vbp
+into the core diode. The sense device is one 10 um finger of the core diode, so with kick high
+it carries a tenth of the diode's current, 1.6 to 2.7 uA, which is 4.7 (ff_cold) to 13 (ss_hot)
+times the pull-up. The startup bench (extracted) shows the bias settled before the end of the
+10 us ramp at every corner but ss_cold (0.012 us there), and settled 0.19 to 2.1 us after
+release from the zero-current state. The bench takes its reference current from a third run in
+the same deck, in which the core diode and vbp are held near their on-state voltages until
+2 us and then let go, so the check holds at any corner, temperature and supply. It reads only
+the bias's own supply current through a sense source and the labelled nets kick and vbc, since
+device probes fail in an extracted block, and it prints 999 while kick is still above vdd/2
+at the end of a run.
 
 Gain network
 ------------
@@ -78,7 +127,7 @@ grouped as 5/3, 4/3, 2, 5/2 and 15/2 units, so the gains are exactly 1, 2, 4 and
 heads included. The gain bench (extracted, ``signoff run signoff/pinion_gain.toml``) reads
 -0.008, +0.014, +0.035 and +0.057 dB of error at tt for codes 0 to 3, against the nominal 0,
 +0.02, +0.04 and +0.06 dB of the construction. Over the 30 mismatch samples of the same run the
-code-3 error has a mean of 0.048 dB and a sigma of 0.034 dB.
+code-3 error has a mean of 0.064 dB and a sigma of 0.030 dB.
 
 The shunts hang on x behind the tap mux, so the mux resistance sits in series with them and
 raises the noise gain. With the plan's 250 ohm mux this gave a noise gain of 9.46 at ss_cold.
@@ -106,28 +155,31 @@ Noise
 ======================  =======  =====================
 Group                   tt       ss at 1.62 V
 ======================  =======  =====================
-Input pair              4.60     4.88
+Input pair              4.40     4.70
 Gain network string     4.14     4.39
-Stage-1 mirror          2.09     2.31
-Stage-1 tail and copy   1.71     1.75
-Bias (pg_bias)          1.57     1.89
+Stage-1 mirror          1.96     2.19
+Stage-1 tail            0.68     0.70
+Bias (pg_bias)          0.98     1.22
 Bench vcm resistor      1.63     1.63
 Mux and shunt switches  0.95     1.47
-Stage 2                 0.68     0.78
-Output stage            0.29     0.34
-Total                   7.23     7.78
+Stage 2                 0.65     0.74
+Output stage            0.27     0.32
+Total                   6.77     7.32
 ======================  =======  =====================
 
 The total is what the noise row judges. It includes the bench's 100 ohm vcm resistor, which
 the noise gain of 9 carries to the output, so the figure is about 0.2 nV/rtHz pessimistic for a
 quiet reference. Stage 2 adds 0.7 nV/rtHz rather than the 0.1 nV/rtHz of the plan's nodal
-model, which still leaves 2.2 nV/rtHz of margin at the worst corner.
+model, which still leaves 2.7 nV/rtHz of margin at the worst corner. The PTAT tail lowered the
+total by 0.46 nV/rtHz at ss and 85 C: the tail runs 10% higher there than before, and the
+tail and bias no longer pass through the 11/4 um copy and its PMOS mirror, whose noise the
+old tail carried.
 
 Distortion
 ----------
 
-The thd bench (extracted) at code 3, 1 MHz and 0.8 Vpp reads -85.1 dBc at tt (second harmonic
--86.2, third -91.3), -79.3 dBc at ss_cold and -94.8 dBc at ff_hot.
+The thd bench (extracted) at code 3, 1 MHz and 0.8 Vpp reads -83.0 dBc at tt (second harmonic
+-83.6, third -92.5), -77.2 dBc at ss_cold and -89.0 dBc at ff_hot.
 
 Two open-loop benches from ``make breakdown`` show where the distortion is made, each at
 0.8 Vpp and 1 MHz into the real load (2 pF and the network), with a 0.2 Hz servo setting the dc
@@ -141,27 +193,30 @@ level:
 ==========================  =======================  =======================
 THD (HD2, HD3) in dBc       tt                       ss_cold
 ==========================  =======================  =======================
-Stages 2 and 3              -45.0 (-45.0, -68.9)     -42.5 (-42.5, -65.9)
-Whole opamp, open loop      -46.2 (-49.6, -53.2)     -48.0 (-51.3, -57.8)
-Closed loop, thd bench      -85.1 (-86.2, -91.3)     -79.3 (-80.7, -85.0)
+Stages 2 and 3              -45.0 (-45.0, -68.8)     -42.6 (-42.6, -66.0)
+Whole opamp, open loop      -45.7 (-49.0, -52.7)     -48.1 (-51.4, -58.2)
+Closed loop, thd bench      -83.0 (-83.6, -92.5)     -77.2 (-78.6, -82.9)
 ==========================  =======================  =======================
 
-Stages 2 and 3 meet the plan's -42 dBc at ss_cold with 0.5 dB to spare, and the distortion
-there is almost all second harmonic. Closed loop (extracted), the row has 29 dB of margin at
+Stages 2 and 3 meet the plan's -42 dBc at ss_cold with 0.6 dB to spare, and the distortion
+there is almost all second harmonic. Closed loop (extracted), the row has 27 dB of margin at
 ss_cold. The open-loop rows are schematic runs.
 
 Layout
 ------
 
-``make layout`` runs ``layout/pg_core.tcl`` in Magic. It draws three regions, each a cell of
-its own from the kit's device generators, and then places them and draws the wires between
-them on fixed tracks. Inside a region the wiring is local interconnect, metal 1 and metal 2.
+``make layout`` runs three scripts in Magic: ``layout/pg_core.tcl`` and ``layout/pg_bias.tcl``
+draw the two blocks, and ``layout/pinion_gain.tcl`` places them as one macro and writes its
+LEF. Each block is drawn in a folder of its own under ``build/layout``. pg_core.tcl draws
+three regions, each a cell of its own from the kit's device generators, and then places them
+and draws the wires between them on fixed tracks. Inside a region the wiring is local interconnect, metal 1 and metal 2.
 Between regions it is metal 3, with the supply rails and two crossings on metal 4. Every net
 that leaves a region ends on a labelled metal-3 pad.
 
-.. image:: pg_core_layout.png
+.. image:: pinion_gain_layout.png
 
-From the left (``make layout_png``):
+The macro as ``make layout_png`` draws it, pg_bias under pg_core. The regions of pg_core, from
+the left:
 
 * ``layout/network.tcl`` (cell pg_network, 120.5 x 75 um). The 30 res_high_po units sit in
   three rows of ten, all drawn alike and in the same direction, with a dummy unit at each end
@@ -176,8 +231,8 @@ From the left (``make layout_png``):
 * ``layout/input.tcl`` (cell pg_input, 117.5 x 60 um). The pair is eight groups of 28 fingers
   of 5 um, ABBA over BAAB, with two-finger dummies at each row end and a p+ ring around it. The
   lower row is turned upside down so that both rows bring their gates to one channel, where
-  the inn and inp tracks run out to the left. The tail (59 fingers of 10 um and one diode
-  finger, sharing one gate plate) sits below the pair, and the PMOS mirror above it, its two
+  the inn and inp tracks run out to the left. The tail (two rows of 31 fingers of 10 um
+  sharing one gate plate, 59 for the tail and three for its diode on vbt) sits below the pair, and the PMOS mirror above it, its two
   devices interdigitated finger by finger in one well. The d1 and o1 buses are mirror
   images, but d1 also carries the mirror's gate bar, so it has 195 fF of wiring against
   176 fF on o1 (``signoff extract`` of the region).
@@ -206,50 +261,94 @@ out       544 fF    374 fF to o1 (above), 111 fF to vss from the bottom-plate sh
 The 374 fF between o1 and out adds 4.5% to Cm1 and lowers the gain-bandwidth by as much. The
 x node adds 0.2 pF to the 1.1 to 1.5 pF of the mux devices, against the 20 fF first estimated.
 
+The three diode fingers of the tail are the first finger of the lower row and the pair
+around one drain stripe of the upper row. A diode finger can't share a drain stripe with a
+tail finger, so three fingers can't be placed as an exact mirror about the array's centre
+line. This placement puts the diode's centroid on that line in x and about 2 um above the
+rows' middle in y.
+
+``layout/bias.tcl`` (cell pg_bias_devices, placed in pg_bias, 150.5 x 36.5 um, 5,493 um2) has
+an NMOS row over the vss rail and a PMOS row under the vdd rail, with a channel of metal-1
+tracks between them:
+
+* The core is one row of five equal units of ten 10 um fingers in a p+ ring, A A B A A with
+  the diode B in the middle and a dummy pair at each end. XMsense, the PMOS cascode leg's sink
+  and XMstart sit beside it in the same ring, and XMncas, the vbn diode and the NMOS cascode
+  leg to the right.
+* XRsource lies on its side between two dummy strips whose ends are both on vss, so LVS drops
+  them. The kit has no generator for a 2 um res_high_po, so it is the 2.85 um generator with
+  its width limits set to 2 um. It extracts as w = 2, l = 13.8.
+* The vbp diode and its three copies (core, vbn and vbt) are 31 interdigitated fingers in one
+  well with a dummy pair at each end, and their three drain buses run straight into the
+  cascodes above. Every cascode and the lower PMOS cascode-bias device has a well of its own
+  tied to its source.
+* The ports vbt, vbn and vbp are metal-3 squares on the top edge, in the order of pg_core's
+  bias ports above them, and the rails are metal 4. kick and vbc are labelled for the startup
+  bench.
+
+Magic's full DRC and the KLayout deck are clean, and LVS matches 27 devices
+(``signoff run signoff/pg_bias.toml``, which also runs the startup row on the extracted bias
+with pg_core as its schematic).
+
+``layout/pinion_gain.tcl`` reads both GDS files and places pg_bias 10 um under pg_core, with its
+vbp port under the core's. vbn and vbp run straight up on metal 3, and vbt crosses over on the
+lowest of three tracks in the channel. fb leaves the core's left edge, rises on metal 4 up the
+left margin, crosses over the Miller arrays and comes down the right margin to the out pin, so
+out never runs near the bias lines. vdd joins the two blocks' metal-4 rails down the right
+margin and vss down the left, where no other metal 4 runs. in, code0 and code1 are metal-3
+pins on the left edge, out on the right edge, vcm on the bottom edge (a straight drop from the
+core's vcm port past pg_bias), and vdd and vss are pg_core's metal-4 rails where they reach
+the right and left edges. The macro is 385 x 230.7 um, 89,758 um2 as signoff measures it,
+1.28 times the two blocks. The LEF comes from Magic's ``lef write -hide``, which obstructs
+every layer the macro draws except at the pins, and the script adds a metal-5 obstruction over
+the whole macro, so that no wire of an integrator's runs over x or the Cm1 top plates.
+``signoff run signoff/pinion_gain_macro.toml`` passes DRC, LVS of the whole flattened macro
+against the whole schematic, the LEF check, and the bandwidth row on the extracted macro:
+8.23 MHz at ss_cold to 16.5 MHz at ff_cold.
+
 Schematic against extracted
 ---------------------------
 
 Each row at its worst corner, on the schematic without wire loads
-(``signoff sim signoff/pinion_gain.toml BENCH --schematic --corner C``) and extracted
-(``signoff run signoff/pinion_gain.toml``). Both runs have Cm2 at 0.46 pF.
+(``signoff sim signoff/pinion_gain.toml BENCH --schematic --corner C``) and with both leaves
+extracted (``signoff run signoff/pinion_gain.toml``).
 
 =========================  =========  ==========  ==========
 Row                        Corner     Schematic   Extracted
 =========================  =========  ==========  ==========
 Gain error, code 3 (dB)    ff_cold    0.0572      0.0572
-Bandwidth (MHz)            ss_hot     7.48        7.34
-Phase margin (deg)         ff_cold    67.2        65.7
-THD (dBc)                  ss_cold    -78.7       -79.3
-Noise at 85 C (nV/rtHz)    ss_cold    7.78        7.80
-Power (mW)                 tt         1.461       1.461
-Start-up (us)              ss_cold    0.252       0.256
+Bandwidth (MHz)            ss_cold    8.36        8.23
+Phase margin (deg)         ff_hot     66.7        65.1
+THD (dBc)                  ss_cold    -77.0       -77.2
+Noise at 85 C (nV/rtHz)    ss_hot     7.32        7.34
+Power (mW)                 tt         1.542       1.542
+Start-up (us)              ss_cold    1.83        2.06
 Function (dB)              ff_cold    18.057      18.057
 =========================  =========  ==========  ==========
 
-The layout costs 2% of bandwidth and 1.5 degrees of phase margin. The first is mostly the
+The layout costs 1.5% of bandwidth and 1.6 degrees of phase margin. The first is mostly the
 o1-to-out coupling above. The second comes from the capacitance added on x, d1 and gp; we did
-not split it further. The extracted THD is 0.6 dB better than the schematic's at ss_cold.
+not split it further. The drawn bias changes only the start-up: the zero-state start at
+ss_cold takes 2.06 us with the bias extracted, in ``signoff/pg_bias.toml`` (core as its
+schematic) and in ``signoff/pinion_gain.toml`` (core extracted) alike, against 1.83 us on the
+schematic. With the core extracted, drawing the bias moved the bandwidth at ss_cold from 8.25
+to 8.23 MHz and the worst phase margin from 65.16 to 65.10 degrees (``signoff sim`` of both
+benches before pg_bias had its layout key, against the whole run after). The other rows were
+not run with the bias alone as a schematic.
 
 Corners and crossings
 ---------------------
 
-Every row runs at five corners. ss_hot has the lowest bandwidth and ff_cold the lowest phase
-margin, because the pair runs in weak inversion, where gm is I/(n kT/q), while the tail follows
-the bias reference, which rises only 21% from -20 C to 85 C at ss (15.7 to 19.0 uA). The
-tail itself rises only 9% (277 to 301 uA), because its 11/4 um copy of vbn loses ratio with
-temperature against the 1 um diode. So gm1 falls by about a quarter from cold to hot.
-
-The bandwidth stretch row (8 MHz) misses at ss_hot, 7.34 MHz extracted. Mending it needs a
-tail that rises with absolute temperature. We tried a deeper weak-inversion bias core (twice the
-width in both core devices): the tail still rose only 8% from ss_cold to ss_hot, because the
-L = 4 um copy sets its temperature dependence, and every branch current halved. A tail that
-tracks the pair's gm needs a PTAT reference of its own into pg_input, which is a new port on
-the drawn core, so the row is left as a missed stretch row. The phase margin at ff_cold would
-improve with such a tail, not fall.
+Every row runs at five corners. With the PTAT tail the bandwidth is lowest at ss_cold
+(8.23 MHz, extracted) and nearly the same at ss_hot (8.28 MHz), where it was 9.02 and 7.34 MHz
+with the old bias, and highest at ff_cold (16.5 MHz). The 8 MHz stretch row is met at every
+corner. The phase margin is lowest at ff_hot, code 3 (65.1 degrees, extracted), with ff_cold
+close behind (65.7 degrees).
 
 ``make crossings`` runs each bench once at six crossings that the five corners leave out.
-Every row of the specification is met there. The results and the one miss (the project's own
-headroom margin at ss with low resistors, 36.5 mV against 50 mV) are in ``crossings.rst``.
+Every row of the specification, the bandwidth stretch row too, is met there. The results and
+the one miss (the project's own headroom margin at ss with low resistors, 39.4 mV against
+50 mV) are in ``crossings.rst``.
 
 Model
 -----
@@ -270,7 +369,7 @@ just the same, since y2 only moves part of the way towards y1 on each step. The 
 vcm, so a run begins at the quiescent point.
 
 ``benches/model.tcl`` is the command bench ``model``. At each corner it runs four decks on
-pg_core's own ports, pg_core being the extracted subcircuit and pg_bias the schematic:
+pg_core's own ports, pg_core and pg_bias being their extracted subcircuits:
 
 * The loop gain at code 3 by Middlebrook injection between out and fb, with ``in`` held at
   vcm by an ideal source, from 1 Hz to 1 GHz. T0 = A0 b_3 is its first point.
@@ -311,60 +410,70 @@ with the model bench on the extracted core:
 
 The closed loop computed from the measured T alone, -(a/b) T/(1 + T), comes 1.0 to 2.1% below
 the transistors' bandwidth, which is the feedforward through the network that no model of this
-form holds. Figures of the fourth fit (``signoff sim signoff/pinion_gain.toml model``, one
-corner a run, extracted pg_core):
+form holds. Figures of the fourth fit with the PTAT tail (``signoff run
+signoff/pinion_gain.toml``, model bench logs, both leaves extracted):
 
 ::
 
                               tt      ss_cold  ff_hot   ss_hot   ff_cold
-    Transistors (MHz)         10.82   9.02     13.39    7.34     16.57
-    Model, both (MHz)         10.63   8.89     13.07    7.27     16.02
-    Error (%)                 1.75    1.42     2.40     0.98     3.32
-    Phase margin, in held (deg) 75.2  75.6     74.4     76.8     73.1
-    T0 (dB)                   65.7    66.2     61.8     64.6     66.4
-    Pole 1 (kHz)              4.15    3.29     7.85     3.33     5.57
-    Pole 2 (MHz)              27.5    24.1     30.8     22.5     33.3
-    Matched at (MHz)          10.42   8.74     12.74    7.18     15.53
-    Slew rise/fall (V/us)     42/43   41/32    51/53    34/32    55/58
+    Transistors (MHz)         11.44   8.23     16.45    8.28     16.51
+    Model, both (MHz)         11.21   8.14     15.76    8.17     15.96
+    Error (%)                 2.04    1.10     4.17     1.33     3.34
+    Phase margin, in held (deg) 74.7  76.5     72.5     75.9     73.1
+    T0 (dB)                   65.7    66.2     61.7     64.7     66.4
+    Pole 1 (kHz)              4.32    3.08     9.30     3.64     5.56
+    Pole 2 (MHz)              27.5    24.4     30.4     22.8     33.2
+    Matched at (MHz)          10.96   8.03     15.18    8.03     15.46
+    Slew rise/fall (V/us)     45/45   37/30    60/59    37/35    55/57
 
-The aim of 3% is missed at ff_cold, where the margin is lowest and the feedforward largest.
+The aim of 3% is missed at ff_hot and ff_cold, where the margin is lowest and the feedforward
+largest. With the old bias the errors were 1.75, 1.42, 2.40, 0.98 and 3.32%, and the PTAT
+tail raised ff_hot's bandwidth from 13.4 to 16.5 MHz and lowered its margin.
 The model's own step never reaches its slew limit, because its linear step is already slower
 at the start than the transistors' (``step.png`` in the datasheet), so the model's printed
-slew figures (36 V/us at tt) are below the fitted limits.
+slew figures (37 V/us at tt) are below the fitted limits.
 
 The planted fault that halves the length of pg_bias's source resistor
-(``tests/faults/bias_resistor_half_length.patch``) is caught by the power row, 2.79 mW at tt
-against 2.5 mW (``signoff sim signoff/pinion_gain.toml power`` on a patched copy). The bias
-current about doubles rather than rising four times, because the core runs near weak
-inversion, where the current goes as 1/R. One run of the model bench at tt with the patch
-applied moved the model as follows:
+(``tests/faults/bias_resistor_half_length.patch``, the same slip in the schematic and in
+``layout/bias.tcl``) is caught by the power row, 2.84 mW at tt against 2.5 mW (the faults
+check of ``signoff run signoff/pinion_gain.toml``, on the extracted patched bias). The bias
+current about doubles, because the core runs in weak inversion, where the current goes as
+1/R. One run of the model bench at tt on a patched copy with its layout redrawn moved the model
+as follows:
 
 ::
 
                               Product  With the fault
-    Pole 1 (kHz)              4.15     7.22
-    Pole 2 (MHz)              27.5     30.6
-    Loop crossover (MHz)      7.44     12.78
-    Phase margin (deg)        75.2     68.8
-    Slew rise/fall (V/us)     42/43    70/78
-    Transistor bandwidth (MHz) 10.82   23.13
-    Model error (%)           1.75     6.35
+    Pole 1 (kHz)              4.32     8.39
+    Pole 2 (MHz)              27.5     28.8
+    Loop crossover (MHz)      7.73     13.90
+    Phase margin (deg)        74.7     66.6
+    Slew rise/fall (V/us)     45/45    83/85
+    Transistor bandwidth (MHz) 11.44   27.56
+    Model error (%)           2.04     9.25
 
-The model follows the faulty circuit to 6.4%, inside the 10% limit, while the power row
-catches the fault.
+The model follows the faulty circuit to 9.3%, inside the 10% limit, while the power row
+catches the fault. The margin is thin: the PTAT tail doubles with the bias, so the fault now
+moves the loop further than with the old bias (6.35% then).
 
 Where the design departs from the plan
 --------------------------------------
 
-* The bias draws 45.2 uA at tt rather than 40 uA, for the cascodes (see Bias).
-* The output stage idles at 265 uA at tt rather than 250 uA, so that ss_cold keeps 178 uA
+* The bias draws 83.6 uA at tt rather than 40 uA (startup bench, extracted): the cascodes
+  and their legs take 5 uA, the vbn leg 20 uA, and 17.5 uA goes to the tail diode in pg_core
+  (see Bias).
+* The input tail is 340 uA at tt rather than 330 uA, so that ss_cold keeps 8.2 MHz of
+  bandwidth with a tail that falls at cold.
+* The output stage idles at 268 uA at tt rather than 250 uA, so that ss_cold keeps 179 uA
   (at least 170 uA).
-* The whole IP draws 0.81 mA at tt (1.46 mW from the power bench), 10 uA over the 0.8 mA
-  budget and well inside the 2.5 mW limit.
+* The whole IP draws 0.86 mA at tt (1.54 mW from the power bench), against the 0.8 mA budget,
+  inside the 1.8 mW aimed at for the PTAT bias and well inside the 2.5 mW limit.
 * Cm1 is 8.2 pF and Cm2 0.46 pF, against about 9 pF and 1 pF in the plan.
 * The mux is about 124 ohm at ss_cold rather than up to 250 ohm (see Gain network).
-* The extracted phase margin is 65.7 degrees at ff_cold and 65.2 degrees at the crossing with
-  slow transistors and low passives (``crossings.rst``), just over the 65-degree budget.
+* The extracted phase margin is 65.1 degrees at ff_hot and 64.9 degrees at the crossing with
+  slow transistors, 85 C and low passives (``crossings.rst``), at the 65-degree budget.
+* The 18 dB bandwidth spreads 2.01 times over the corners (extracted), against an aim of 2.0
+  (see Bias).
 * The model's two poles are matched to the loop at the closed-loop level of its margin, not at
   the unity crossing, and its clip acts on the first pole's state (see Model).
 
@@ -427,6 +536,29 @@ Each entry gives what failed, why, and what fixed it.
   lists o1 and gn first, and the layout puts the metal-3 bottom plates on out.
 * A deck that instanced pg_amp directly found no subcircuit. signoff supplies only the listed
   cells (pg_bias, pg_core), so a deck that uses a child of pg_core includes its files itself.
+
+* Tail copied at equal L from vbn, and still far from PTAT at the fast corners. With the
+  tail's reference made an L = 1 um copy of the vbn diode, the tail rose 26% from ss_cold to
+  ss_hot, but read 526 uA at ff_hot against 379 uA at tt, because the copy sat at 1.1 to
+  1.4 V of Vds against the diode's 0.55 V and its ratio followed the supply. The 18 dB
+  bandwidth spread 2.4 times on the schematic. The tail's reference became a cascoded PMOS copy of the
+  core current on its own port (vbt), and the tail now stays within 6% of the same multiple of
+  the core current at every corner.
+* The bias did not start from the supply ramp once vbn had its own diode (0.31 mW in the power
+  bench). vbn was fed through a cascode whose gate, vcasp, waited for a sink on vbn, which
+  waited for vbn: a second stable state at zero current that the injector into the core diode
+  could not leave. The operating point found the on state, so only the transient showed it.
+  The PMOS cascode leg's sink moved from vbn to the core diode.
+* A sense device of 1 um on the weak-inversion core could not outpull the pull-up (row 25 of
+  the design review). It became one 10 um finger of the core diode.
+* The first macro put every block 2 um right and 18 um up from where the script meant. Magic's
+  getcell places a cell's bounding box, not its origin, at the box, and pg_core's box starts
+  at (-2, -18). The macro script now adds each block's own lower left corner.
+* After the macro script had written its cells into the folder the blocks were drawn in, a
+  fresh pg_core failed DRC with slivers in three device cells. Each drawing script loads its
+  top cell from disk first, and with it any damaged cell left there. Each block is now drawn in
+  a folder of its own, the macro reads the blocks' GDS files, and ``make layout`` starts from
+  an empty folder.
 
 The first sizes of pg_network and of the three opamp stages were typed out by throwaway
 sizing scripts that are not part of the project. The committed cells are maintained as plain

@@ -173,10 +173,11 @@ sign-off tool's rules.
        (the rows run the extraction) and would only break LVS, which is a crash and no
        catch.
      - serious
-     - Both circuit faults sit in pg_bias, which stays a schematic: the start-up sense gate
-       tied to vss, and the bias resistor drawn at half its length.
-     - ``[[fault]] startup_never_off`` fails ``spec:startup``; the resistor fault is open
-       until the model exists
+     - Both circuit faults sit in pg_bias: the start-up sense gate tied to vss, and the bias
+       resistor drawn at half its length. Once pg_bias was drawn, each patch makes the same
+       slip in its schematic and its layout script (rows 26 and 27).
+     - ``[[fault]] startup_never_off`` fails ``spec:startup``; ``[[fault]]
+       bias_resistor_half_length`` fails ``spec:power``
    * - 18
      - The Miller capacitors were listed with the top plate on out, while the layout puts
        the bottom plate (metal 3) on out. The kit's netgen setup does not permute a MIM's
