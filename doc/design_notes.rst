@@ -503,7 +503,8 @@ Each entry gives what failed, why, and what fixed it.
   and the stack mirrors lost current at low Vds. The floating pair and its diodes went to
   L = 1 um and the PMOS stack sink to L = 4 um.
 * Gain-bandwidth of 45 to 48 MHz at ss_cold. The tail kept only 66% of its tt current there.
-  The L = 4 um reference copy raised that to 82%.
+  The L = 4 um reference copy raised that to 82%. (The PTAT tail reference replaced that copy
+  later, see Bias.)
 * gm2/Cm2 of 2 pi x 76 MHz at tt with 0.76 pF. Matching stage 2 to the mirror's current density
   limits gm2 to 0.37 mS, so Cm2 was cut to 0.55 pF.
 * Noise gain up to 9.46 at ss_cold. The mux resistance is in series with the shunts. The shunt

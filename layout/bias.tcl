@@ -35,22 +35,9 @@ namespace eval bias {
 
 interp alias {} bias::um {} draw::um
 interp alias {} bias::rect {} draw::rect
-
-proc bias::hwire {layer x1 x2 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc bias::vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Square contact centred on a point
-proc bias::via {layer x y {size 0.26}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
+interp alias {} bias::hwire {} draw::hrun
+interp alias {} bias::vwire {} draw::vrun
+interp alias {} bias::via {} draw::via
 
 # Via1 on a stripe from y1 to y2, both metals 0.03 um past the cut on every side
 proc bias::stripe_via {x y1 y2} {
@@ -59,46 +46,9 @@ proc bias::stripe_via {x y1 y2} {
     rect via1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
-# Tap ring 0.5 um wide inside the outer edge x1 y1 x2 y2, local interconnect on every
-# side, mcon and metal1 on the sides named in metal_sides
+# Tap ring, its metal on the bottom and top sides 0.05 um short of the corners
 proc bias::ring {kind x1 y1 x2 y2 metal_sides} {
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
-    set width 0.5
-    set sides [dict create \
-        bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        top [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        left [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        right [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-    dict for {side strip} $sides {
-        lassign $strip a1 b1 a2 b2
-        rect $diffusion $a1 $b1 $a2 $b2
-        if {$side in {bottom top}} {
-            set centre [expr {($b1 + $b2) / 2.0}]
-            set line [list $a1 [expr {$centre - 0.165}] $a2 [expr {$centre + 0.165}]]
-            set cut [list [expr {$a1 + 0.6}] [expr {$centre - 0.085}] \
-                [expr {$a2 - 0.6}] [expr {$centre + 0.085}]]
-            set metal [list [expr {$a1 + 0.05}] [expr {$centre - 0.2}] \
-                [expr {$a2 - 0.05}] [expr {$centre + 0.2}]]
-        } else {
-            set centre [expr {($a1 + $a2) / 2.0}]
-            set line [list [expr {$centre - 0.165}] $b1 [expr {$centre + 0.165}] $b2]
-            set cut [list [expr {$centre - 0.085}] [expr {$b1 + 0.6}] \
-                [expr {$centre + 0.085}] [expr {$b2 - 0.6}]]
-            set metal [list [expr {$centre - 0.2}] $b1 [expr {$centre + 0.2}] $b2]
-        }
-        rect locali {*}$line
-        rect $contact {*}$cut
-        if {$side in $metal_sides} {
-            rect metal1 {*}$metal
-            rect mcon {*}$cut
-        }
-    }
+    draw::ring $kind $x1 $y1 $x2 $y2 $metal_sides 0.05
 }
 
 # Transistors

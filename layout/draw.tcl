@@ -57,3 +57,65 @@ proc draw::pin {net layer x y} {
     label $net FreeSans 0.1 0 0 0 c $layer
     port make
 }
+
+# Runs that end exactly at their end points, 0.4 um wide unless given
+proc draw::hrun {layer x1 x2 y {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc draw::vrun {layer x y1 y2 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Square contact centred on a point
+proc draw::via {layer x y {size 0.26}} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Tap ring 0.5 um wide inside the outer edge x1 y1 x2 y2, local interconnect on every side,
+# and on the sides named in metal_sides (left, right, bottom, top) mcon and metal1 too, the
+# metal of the bottom and top sides drawn metal_inset short of the corners. Contacts stop
+# 0.6 um short of the corners so the cut arrays of two sides never meet.
+proc draw::ring {kind x1 y1 x2 y2 metal_sides {metal_inset 0.0}} {
+    if {$kind eq "p"} {
+        set diffusion psubdiff
+        set contact psubdiffcont
+    } else {
+        set diffusion nsubdiff
+        set contact nsubdiffcont
+    }
+    set width 0.5
+    set sides [dict create \
+        bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
+        top [list $x1 [expr {$y2 - $width}] $x2 $y2] \
+        left [list $x1 $y1 [expr {$x1 + $width}] $y2] \
+        right [list [expr {$x2 - $width}] $y1 $x2 $y2]]
+
+    dict for {side strip} $sides {
+        lassign $strip a1 b1 a2 b2
+        rect $diffusion $a1 $b1 $a2 $b2
+        if {$side in {bottom top}} {
+            set centre [expr {($b1 + $b2) / 2.0}]
+            set line [list $a1 [expr {$centre - 0.165}] $a2 [expr {$centre + 0.165}]]
+            set cut [list [expr {$a1 + 0.6}] [expr {$centre - 0.085}] \
+                [expr {$a2 - 0.6}] [expr {$centre + 0.085}]]
+            set metal [list [expr {$a1 + $metal_inset}] [expr {$centre - 0.2}] \
+                [expr {$a2 - $metal_inset}] [expr {$centre + 0.2}]]
+        } else {
+            set centre [expr {($a1 + $a2) / 2.0}]
+            set line [list [expr {$centre - 0.165}] $b1 [expr {$centre + 0.165}] $b2]
+            set cut [list [expr {$centre - 0.085}] [expr {$b1 + 0.6}] \
+                [expr {$centre + 0.085}] [expr {$b2 - 0.6}]]
+            set metal [list [expr {$centre - 0.2}] $b1 [expr {$centre + 0.2}] $b2]
+        }
+        rect locali {*}$line
+        rect $contact {*}$cut
+        if {$side in $metal_sides} {
+            rect metal1 {*}$metal
+            rect mcon {*}$cut
+        }
+    }
+}

@@ -13,23 +13,9 @@ namespace eval drive {
 interp alias {} drive::um {} draw::um
 interp alias {} drive::rect {} draw::rect
 interp alias {} drive::fresh {} draw::fresh
-
-proc drive::hwire {layer x1 x2 y {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc drive::vwire {layer x y1 y2 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Square contact centred on a point
-proc drive::via {layer x y {size 0.26}} {
-    set half [expr {$size / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
+interp alias {} drive::hwire {} draw::hrun
+interp alias {} drive::vwire {} draw::vrun
+interp alias {} drive::via {} draw::via
 
 # Metal3 pad with its via2 array, labelled as a port
 proc drive::pad {net x1 y1 x2 y2} {

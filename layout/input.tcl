@@ -56,49 +56,7 @@ proc pg_input::pad {net x y width height} {
     port make
 }
 
-# Tap ring 0.5 um wide inside the outer edge x1 y1 x2 y2. Every side gets
-# local interconnect, and the sides named in metal_sides (left, right,
-# bottom, top) also get mcon and metal1. Contacts stop 0.6 um short of the
-# corners so the cut arrays of two sides never meet.
-proc pg_input::ring {kind x1 y1 x2 y2 metal_sides} {
-    if {$kind eq "p"} {
-        set diffusion psubdiff
-        set contact psubdiffcont
-    } else {
-        set diffusion nsubdiff
-        set contact nsubdiffcont
-    }
-    set width 0.5
-    set sides [dict create \
-        bottom [list $x1 $y1 $x2 [expr {$y1 + $width}]] \
-        top [list $x1 [expr {$y2 - $width}] $x2 $y2] \
-        left [list $x1 $y1 [expr {$x1 + $width}] $y2] \
-        right [list [expr {$x2 - $width}] $y1 $x2 $y2]]
-
-    dict for {side strip} $sides {
-        lassign $strip a1 b1 a2 b2
-        rect $diffusion $a1 $b1 $a2 $b2
-        if {$side in {bottom top}} {
-            set centre [expr {($b1 + $b2) / 2.0}]
-            set line [list $a1 [expr {$centre - 0.165}] $a2 [expr {$centre + 0.165}]]
-            set cut [list [expr {$a1 + 0.6}] [expr {$centre - 0.085}] \
-                [expr {$a2 - 0.6}] [expr {$centre + 0.085}]]
-            set metal [list $a1 [expr {$centre - 0.2}] $a2 [expr {$centre + 0.2}]]
-        } else {
-            set centre [expr {($a1 + $a2) / 2.0}]
-            set line [list [expr {$centre - 0.165}] $b1 [expr {$centre + 0.165}] $b2]
-            set cut [list [expr {$centre - 0.085}] [expr {$b1 + 0.6}] \
-                [expr {$centre + 0.085}] [expr {$b2 - 0.6}]]
-            set metal [list [expr {$centre - 0.2}] $b1 [expr {$centre + 0.2}] $b2]
-        }
-        rect locali {*}$line
-        rect $contact {*}$cut
-        if {$side in $metal_sides} {
-            rect metal1 {*}$metal
-            rect mcon {*}$cut
-        }
-    }
-}
+interp alias {} pg_input::ring {} draw::ring
 
 # Generated device with its lower left corner at x y, turned upside down
 # (gate contacts on top) when flip is 1
