@@ -38,6 +38,8 @@ interp alias {} bias::rect {} draw::rect
 interp alias {} bias::hwire {} draw::hrun
 interp alias {} bias::vwire {} draw::vrun
 interp alias {} bias::via {} draw::via
+interp alias {} bias::gate_bar {} draw::gate_bar
+interp alias {} bias::stripes {} draw::stripes
 
 # Via1 on a stripe from y1 to y2, both metals 0.03 um past the cut on every side
 proc bias::stripe_via {x y1 y2} {
@@ -82,15 +84,9 @@ proc bias::fet {name device x y gate args} {
     set channel [dict get {nfet_01v8_lvt nmoslvt pfet_01v8_lvt pmoslvt \
         nfet_01v8 nmos pfet_01v8 pmos} $device]
     select clear
-    box values {*}[lmap value $bounds {um $value}]
-    select area $channel
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
-    box values {*}[lmap value $bounds {um $value}]
-    select area polycont
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
     units {*}$saved
+    lassign [draw::layer_bbox $bounds $channel] gx1 gy1 gx2 gy2
+    lassign [draw::layer_bbox $bounds polycont] px1 py1 px2 py2
 
     # The generator steps fingers by l + 0.29 um, stripes midway between gates
     set l [dict get $args l]
@@ -105,16 +101,6 @@ proc bias::fet {name device x y gate args} {
         stripes $stripes]
 }
 
-# Stripes of one parity: even (0 2 4 ...) or odd
-proc bias::stripes {dev parity} {
-    set result {}
-    set i 0
-    foreach x [dict get $dev stripes] {
-        if {($i % 2 == 0) == ($parity eq "even")} {lappend result $x}
-        incr i
-    }
-    return $result
-}
 
 proc bias::ring_edge {dev side} {
     lassign [dict get $dev ring] x1 y1 x2 y2
@@ -126,12 +112,6 @@ proc bias::box_edge {dev side} {
     return [dict get [dict create left $x1 bottom $y1 right $x2 top $y2] $side]
 }
 
-# Metal1 bar over the gate contacts
-proc bias::gate_bar {dev} {
-    lassign [dict get $dev gates] gx1 gx2
-    set y [dict get $dev bar]
-    rect metal1 [expr {$gx1 + 0.04}] [expr {$y - 0.115}] [expr {$gx2 - 0.04}] [expr {$y + 0.115}]
-}
 
 # Via1 on the gate bar at x, where a stub leaves for the channel
 proc bias::gate_via {dev x} {

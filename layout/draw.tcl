@@ -119,3 +119,35 @@ proc draw::ring {kind x1 y1 x2 y2 metal_sides {metal_inset 0.0}} {
         }
     }
 }
+
+# Bounding box, in microns, of what is drawn on a layer inside x1 y1 x2 y2 (microns)
+proc draw::layer_bbox {bounds layer} {
+    set saved [units]
+    units microns
+    select clear
+    box values {*}[lmap value $bounds {um $value}]
+    select area $layer
+    set found [select bbox]
+    select clear
+    units {*}$saved
+    return $found
+}
+
+# Stripes of one parity: even (0 2 4 ...) or odd
+proc draw::stripes {dev parity} {
+    set result {}
+    set i 0
+    foreach x [dict get $dev stripes] {
+        if {($i % 2 == 0) == ($parity eq "even")} {lappend result $x}
+        incr i
+    }
+    return $result
+}
+
+# Metal1 bar over the gate contacts
+proc draw::gate_bar {dev} {
+    lassign [dict get $dev gates] gx1 gx2
+    set y [dict get $dev bar]
+    rect metal1 [expr {$gx1 + 0.04}] [expr {$y - 0.115}] \
+        [expr {$gx2 - 0.04}] [expr {$y + 0.115}]
+}

@@ -16,6 +16,8 @@ interp alias {} drive::fresh {} draw::fresh
 interp alias {} drive::hwire {} draw::hrun
 interp alias {} drive::vwire {} draw::vrun
 interp alias {} drive::via {} draw::via
+interp alias {} drive::gate_bar {} draw::gate_bar
+interp alias {} drive::stripes {} draw::stripes
 
 # Metal3 pad with its via2 array, labelled as a port
 proc drive::pad {net x1 y1 x2 y2} {
@@ -56,19 +58,9 @@ proc drive::fet {name type w l nf x y gate} {
         [expr {$y + ($fy2 - $fy1) * 0.005}]]
 
     # Measure the gates and the poly contact row from the drawn cell
-    set saved [units]
-    units microns
     set channel [expr {$type eq "pfet" ? "pmoslvt" : "nmoslvt"}]
-    select clear
-    box values {*}[lmap value $ring {um $value}]
-    select area $channel
-    lassign [select bbox] gx1 gy1 gx2 gy2
-    select clear
-    box values {*}[lmap value $ring {um $value}]
-    select area polycont
-    lassign [select bbox] px1 py1 px2 py2
-    select clear
-    units {*}$saved
+    lassign [draw::layer_bbox $ring $channel] gx1 gy1 gx2 gy2
+    lassign [draw::layer_bbox $ring polycont] px1 py1 px2 py2
 
     # The generator steps fingers by l + 0.29 um, stripes midway between gates
     set step [expr {$l + 0.29}]
@@ -81,24 +73,7 @@ proc drive::fet {name type w l nf x y gate} {
         gate $gate stripes $stripes]
 }
 
-# Stripes of one parity: even (outer, 0 2 4 ...) or odd (inner)
-proc drive::stripes {dev parity} {
-    set result {}
-    set i 0
-    foreach x [dict get $dev stripes] {
-        if {($i % 2 == 0) == ($parity eq "even")} {lappend result $x}
-        incr i
-    }
-    return $result
-}
 
-# Metal1 bar over the gate contacts
-proc drive::gate_bar {dev} {
-    lassign [dict get $dev gates] gx1 gx2
-    set y [dict get $dev bar]
-    rect metal1 [expr {$gx1 + 0.04}] [expr {$y - 0.115}] \
-        [expr {$gx2 - 0.04}] [expr {$y + 0.115}]
-}
 
 # Gate bar up or down to a metal1 track at y on a metal2 stub
 proc drive::gate_stub {dev x y} {
