@@ -84,8 +84,9 @@ Bias core branch     15.7        19.0        15.9        19.7
 
 The tail now rises 28% from ss_cold to ss_hot. A PTAT current over a res_high_po resistor
 could give at most 34% (kT/q rises 41% and the resistor 5.4%). The core branch itself rises
-24%, and the copies into the tail add 3%, which we did not trace further. Stage 2 and the output stage follow the core current through vbn and vbp,
-and the output stage still idles at 179 uA at ss_cold (the project's own row asks 170).
+24%, and the copies into the tail add 3%, which we did not trace further. Stage 2 and the
+output stage follow the core current through vbn and vbp, and the output stage still idles at
+179 uA at ss_cold (the project's own row asks 170).
 
 The bandwidth then spreads as R C times the noise gain, which sets how far apart the corners
 can be. We tried three tail currents at tt on the schematic (``signoff sim`` of the
