@@ -13,7 +13,7 @@ XMpcas vbc vcasp mirror_out mirror_out sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8
 
 * nmos core, K = 4, five equal units of 10 fingers
 * 0.2 uA/um at tt, deep enough in weak inversion that the current follows
-* n kT/q ln(4)/R and rises 27% from -20 to 85 C at ss
+* n kT/q ln(4)/R and rises 24% from -20 to 85 C at ss
 XMndiode vbc vbc vss vss sky130_fd_pr__nfet_01v8_lvt w=100 l=1 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2
 XMnwide core_drain vbc core_source vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=59.45 as=59.45 pd=420.6 ps=420.6
 * cascode keeps XMnwide near the Vds of XMndiode
@@ -50,7 +50,7 @@ XMcasn_bottom vcasn_mid vcasn_mid vss vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 
 XMcasn_top vcasn vcasn vcasn_mid vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=1 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * start-up
-* always-on pull-up, 0.15 to 0.42 uA over the corners
+* always-on pull-up, 0.15 to 0.46 uA over the corners
 XMpullup1 pullup_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMpullup2 kick vss pullup_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * One unit finger of the core diode: it can sink 2 uA at tt, 1.6 uA at ss_cold and

@@ -11,7 +11,7 @@ Xtail tail vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=590 l=2 nf=59
 + ad=87 as=87 pd=617.4 ps=617.4
 
 * input pair
-* gm/Id 23 at 165 uA (weak inversion), gm1 3.8 mS at tt
+* gm/Id 23 at 170 uA (weak inversion), gm1 3.9 mS at tt
 Xinn d1 inn tail vss sky130_fd_pr__nfet_01v8_lvt w=560 l=0.5 nf=112
 + ad=81.2 as=82.65 pd=592.48 ps=603.06
 * matches the device above
