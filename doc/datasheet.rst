@@ -153,7 +153,7 @@ Layout
 
    The macro, pg_core above and pg_bias below, 385 x 230.7 um, from ``make layout_png``.
 
-The IP is one macro, ``pinion_gain``, of 385 x 230.7 um (89,758 um2, signoff's area figure in
+The IP is one macro, ``pinion_gain``, of 385 x 230.7 um (88,835 um2, signoff's area figure in
 ``signoff run signoff/pinion_gain_macro.toml``). It holds the core
 (opamp, Miller capacitors and gain network, 64,500 um2), drawn with a common-centroid input
 pair, an interdigitated resistor array with dummies and the Miller capacitors above the output

@@ -299,8 +299,8 @@ out never runs near the bias lines. vdd joins the two blocks' metal-4 rails down
 margin and vss down the left, where no other metal 4 runs. in, code0 and code1 are metal-3
 pins on the left edge, out on the right edge, vcm on the bottom edge (a straight drop from the
 core's vcm port past pg_bias), and vdd and vss are pg_core's metal-4 rails where they reach
-the right and left edges. The macro is 385 x 230.7 um, 89,758 um2 as signoff measures it,
-1.28 times the two blocks. The LEF comes from Magic's ``lef write -hide``, which obstructs
+the right and left edges. The macro is 385 x 230.7 um, 88,835 um2 as signoff measures it,
+1.27 times the two blocks. The LEF comes from Magic's ``lef write -hide``, which obstructs
 every layer the macro draws except at the pins, and the script adds a metal-5 obstruction over
 the whole macro, so that no wire of an integrator's runs over x or the Cm1 top plates.
 ``signoff run signoff/pinion_gain_macro.toml`` passes DRC, LVS of the whole flattened macro

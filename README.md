@@ -79,7 +79,7 @@ vss (the startup row reads 999 at every corner) and the source resistor at half 
 (the power row reads 2.84 mW at tt). The third wires one finger group of the input pair to the
 other device's drain (lvs of pg_core fails).
 
-The macro is 385 x 230.7 um (89,758 um2), with pg_core at 64,500 um2 and pg_bias at 5,493 um2
+The macro is 385 x 230.7 um (88,835 um2), with pg_core at 64,500 um2 and pg_bias at 5,493 um2
 (the area figures of each block's `signoff run`; the outline is the LEF's SIZE from `make layout`)
 (`doc/pinion_gain_layout.png`, made by `make layout_png`; pins and the LEF in the datasheet).
 The corner crossings that CI does not run are recorded in `doc/crossings.rst`. The one item
