@@ -24,9 +24,9 @@ Vinjn fbn outn dc 0 ac 0.5
 Iinjp 0 fbp dc 0 ac 0
 Iinjn 0 fbn dc 0 ac 0
 
-* en held high, as in pinion_gain_fd
-xbias vdd 0 vbn vbp vbt vdd on off pg_bias
-xcore vdd 0 vbn vbp vbt vcm inp inn outp outn fbp fbn code0 code1 pg_fd_core
+Renable vdd en 1k
+xbias vdd 0 vbn vbp vbt en on off pg_bias
+xcore vdd 0 vbn vbp vbt vcm inp inn outp outn fbp fbn code0 code1 on off pg_fd_core
 
 .control
 save i(vsupply) v(outp) v(outn) v(fbp) v(fbn) i(vinjp) i(vinjn) v(xcore.xcmfb.cms) v(xcore.cmc)

@@ -16,7 +16,8 @@ Rcode1 drive code1 1k
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
-xdut vdd 0 vcm inp inn outp outn code0 code1 pinion_gain_fd
+Renable vdd en 1k
+xdut vdd 0 vcm inp inn outp outn code0 code1 en pinion_gain_fd
 .include cells/pinion_gain_fd.spice
 
 .control

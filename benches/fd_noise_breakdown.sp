@@ -18,7 +18,8 @@ Esourcen srcn vref src 0 -0.5
 Rsourcep srcp inp 200 noisy=0
 Rsourcen srcn inn 200 noisy=0
 
-xdut vdd 0 vcm inp inn outp outn code0 code1 pinion_gain_fd
+Renable vdd en 1k
+xdut vdd 0 vcm inp inn outp outn code0 code1 en pinion_gain_fd
 .include cells/pinion_gain_fd.spice
 
 .control

@@ -19,9 +19,9 @@ Rcode1 drive code1 1k
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 
-* en held high, as in pinion_gain_fd
-xbias bias_vdd 0 vbn vbp vbt bias_vdd on off pg_bias
-xcore vdd 0 vbn vbp vbt vcm inp inn outp outn outp outn code0 code1 pg_fd_core
+Renable bias_vdd en 1k
+xbias bias_vdd 0 vbn vbp vbt en on off pg_bias
+xcore vdd 0 vbn vbp vbt vcm inp inn outp outn outp outn code0 code1 on off pg_fd_core
 
 * Zero-current state for the second run: the core diode held at ground and vbp at the
 * supply until 15 us.

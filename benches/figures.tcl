@@ -347,6 +347,45 @@ proc bench_fd_function {} {
     figure gain_db [measure::db [measure::cabs $ratio]]
 }
 
+proc bench_fd_power_down {} {
+    bench_power_down
+}
+
+proc bench_fd_enable_ramp {} {
+    bench_enable_ramp
+}
+
+# Wake-up as for the single-ended IP, with the differential outputs against each other, and
+# the woken copy's output common mode within 20 mV of its vcm for good as well.
+set fd_wake_rules [dict merge $wake_rules {common_band 0.02}]
+
+# Columns, each vector with its own time: the always-on and the woken copy's outputs (p, n),
+# the woken copy's en, the woken and the always-on copy's supply currents, the woken copy's vcm.
+proc bench_fd_wake_up {} {
+    check_operating_point
+    set rows [table wake_up.data 16]
+    set outputs [measure::combine_legs [measure::columns $rows {0 1 2 3 4 5 6 7}] 2 difference]
+    set sums [measure::combine_legs [measure::columns $rows {4 5 6 7}] 2 sum]
+    set record [lmap row $rows output $outputs sum $sums {
+        lassign $output t on - woken
+        foreach column {8 10 12 14} {
+            if {[lindex $row $column] != $t} {
+                error "wake_up.data: vectors at different times, $t and [lindex $row $column]"
+            }
+        }
+        list $t $on $woken [lindex $row 9] [lindex $row 11] [expr {[lindex $sum 1]/2.0 - [lindex $row 15]}]
+    }]
+    set threshold [expr {[environment SIGNOFF_VDD]/2.0}]
+    lassign [measure::wake_time $record $threshold $::fd_wake_rules] seconds edge current
+    set end [lindex $rows end 0]
+    set woken [measure::mean_between [measure::columns $rows {10 11}] [expr {$end - 2e-6}] $end]
+    set on [measure::mean_between [measure::columns $rows {12 13}] [expr {$end - 2e-6}] $end]
+    puts [format "en rises at %.4g us; woken copy %.4g uA before it" [expr {$edge*1e6}] [expr {$current*1e6}]]
+    puts [format "at the end: woken copy %.4g mA, always-on copy %.4g mA, woken common mode %.3g mV from vcm" \
+        [expr {abs($woken)*1e3}] [expr {abs($on)*1e3}] [expr {[lindex $record end 5]*1e3}]]
+    figure wake_us [expr {$seconds*1e6}]
+}
+
 # The one point at 1 MHz of an ac table
 proc point_at_1mhz {name ncols} {
     set rows [table $name $ncols]

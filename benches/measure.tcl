@@ -804,18 +804,26 @@ proc measure::check_record {rows columns what} {
 # Wake-up from power-down against an always-on copy driven alike. rows: {t on woken en
 # current}, the two outputs, the woken copy's en and its supply current. en must start low
 # and rise once through threshold. rules: band (V), tail (s), off_current (A), before and
-# after (s), the least time held off before the edge and run past it.
+# after (s), the least time held off before the edge and run past it. With the rule
+# common_band (V), each row ends with the woken copy's output common mode less vcm, which
+# must also come within common_band for good.
 # Returns {seconds_after_edge edge_time current_before_edge}. Raises an error for a copy
 # that never wakes, was never off, or a record too short to tell.
 proc measure::wake_time {rows threshold rules} {
-    foreach key {band tail off_current before after} {
+    set keys {band tail off_current before after}
+    set columns {t on woken en current}
+    if {[dict exists $rules common_band]} {
+        lappend keys common_band
+        lappend columns common
+    }
+    foreach key $keys {
         if {![dict exists $rules $key] || ![finite [dict get $rules $key]]
                 || [dict get $rules $key] <= 0.0} {
             error "wake-up rule $key must be a positive number"
         }
     }
     dict with rules {}
-    check_record $rows {t on woken en current} wake-up
+    check_record $rows $columns wake-up
 
     # en's rising edge, interpolated
     if {[lindex $rows 0 3] >= $threshold} {
@@ -854,44 +862,70 @@ proc measure::wake_time {rows threshold rules} {
             [expr {$current*1e6}] [expr {$off_current*1e6}]]
     }
 
-    # Last time the outputs differ by more than band, interpolated to the band
+    # The outputs must differ before the edge
     set differed_before 0
-    set last {}
-    set worst_tail 0.0
-    set previous {}
     foreach row $rows {
         lassign $row t on woken
-        set difference [expr {abs($on - $woken)}]
-        if {$t < $edge} {
-            if {$difference > $band} {
-                set differed_before 1
-            }
-        } else {
-            if {$difference > $band} {
-                set last [list $t $difference]
-            } elseif {$last ne "" && [lindex $last 0] == [lindex $previous 0]} {
-                lassign $previous ta da
-                set last [list [expr {$ta + ($t - $ta)*($da - $band)/($da - $difference)}] $band]
-            }
-            if {$t >= $end - $tail} {
-                set worst_tail [expr {max($worst_tail, $difference)}]
-            }
+        if {$t < $edge && abs($on - $woken) > $band} {
+            set differed_before 1
+            break
         }
-        set previous [list $t $difference]
     }
     if {!$differed_before} {
         error "the outputs agree before the edge, so there is no power-down to wake from"
     }
+
+    set difference [lmap row $rows {
+        list [lindex $row 0] [expr {[lindex $row 1] - [lindex $row 2]}]
+    }]
+    lassign [last_beyond $difference $edge $band [expr {$end - $tail}]] last worst_tail
     if {$worst_tail > $band} {
         error [format "the outputs still differ by %.3g mV in the last %.3g us of the run: the copy never wakes" \
             [expr {$worst_tail*1e3}] [expr {$tail*1e6}]]
     }
+    if {[info exists common_band]} {
+        lassign [last_beyond [columns $rows {0 5}] $edge $common_band [expr {$end - $tail}]] \
+            common_last worst_tail
+        if {$worst_tail > $common_band} {
+            error [format "the output common mode is still %.3g mV from vcm in the last %.3g us of the run: the copy never wakes" \
+                [expr {$worst_tail*1e3}] [expr {$tail*1e6}]]
+        }
+        if {$common_last ne "" && ($last eq "" || $common_last > $last)} {
+            set last $common_last
+        }
+    }
     if {$last eq ""} {
         set seconds 0.0
     } else {
-        set seconds [expr {max([lindex $last 0] - $edge, 0.0)}]
+        set seconds [expr {max($last - $edge, 0.0)}]
     }
     list $seconds $edge $current
+}
+
+# The last time at or after from that {t v} lies more than band from zero, interpolated back
+# to the band where the next point lies inside it, or "" if it never does; and the largest
+# magnitude from tail_start on. Returns {last largest_in_tail}.
+proc measure::last_beyond {rows from band tail_start} {
+    set last {}
+    set worst_tail 0.0
+    set previous {}
+    foreach row $rows {
+        lassign $row t v
+        set magnitude [expr {abs($v)}]
+        if {$t >= $from} {
+            if {$magnitude > $band} {
+                set last [list $t $magnitude]
+            } elseif {$last ne "" && [lindex $last 0] == [lindex $previous 0]} {
+                lassign $previous ta ma
+                set last [list [expr {$ta + ($t - $ta)*($ma - $band)/($ma - $magnitude)}] $band]
+            }
+            if {$t >= $tail_start} {
+                set worst_tail [expr {max($worst_tail, $magnitude)}]
+            }
+        }
+        set previous [list $t $magnitude]
+    }
+    list [lindex $last 0] $worst_tail
 }
 
 # Supply current of an IP held off through a supply ramp. rows: {t current en supply}. The

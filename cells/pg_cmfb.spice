@@ -1,5 +1,5 @@
 * pg_cmfb: output common-mode sense and error amplifier of the fully differential opamp
-.subckt pg_cmfb vdd vss vbt vcm fbp fbn cmc
+.subckt pg_cmfb vdd vss vbt vcm fbp fbn cmc off
 
 * sense
 * 64 kohm each, ten times the network's load on an output. The 50 fF across each resistor
@@ -28,8 +28,7 @@ Xfastload fastref fastref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2
 * slow path
 * An OTA integrates the common-mode error on trim, and Xtrim pulls 6 uA more from the
 * cmc diode at tt, so the load-to-tail gap and the fast pair's offset leave no error.
-* Its pair runs in strong inversion (1/16 um), so it carries 0.9 uA and slews trim at
-* 0.8 V/us after power-up while its zero stays a decade below the crossover.
+* Its pair runs in strong inversion (1/16 um) and carries 0.9 uA at tt.
 * 100 kohm keeps the integrating pair's gate off the sense node
 XRisolate cms cmslow vss sky130_fd_pr__res_high_po w=0.35 l=107
 Xslowtail slowtail vbt vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 nf=1
@@ -38,14 +37,26 @@ Xslowsense slowd cmslow slowtail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xslowref trim vcm slowtail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xslowdiode slowd slowd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
+Xslowdiode slowd slowd slowtop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xslowmirror trim slowd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
+Xslowmirror trim slowd slowtop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1.2 pF
-Xcslow trim vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5
+* 0.2 pF, so that a wake-up from trim at vss settles in about 2 us. The zero (250 to 570 kHz)
+* sits four to six times under the common-mode crossover.
+Xcslow trim vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * long, for a low gm
 Xtrim cmc trim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* power-down clamp: trim held at vss, so Xtrim passes nothing and every wake-up starts
+* from one state. 1/0.5 um: trim holds only Cslow's 0.2 pF and Xslowref's uA, which a
+* sub-mA device empties within nanoseconds; L = 0.5 um as every clamp, for the gate bar
+XMclamptrim trim off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Cuts the slow path's PMOS from vdd in power-down. With trim at vss the pair's gates, still
+* near vcm, would pass 0.7 uA at tt from Xslowdiode through Xslowref into the clamp, and
+* Xslowmirror as much again. A PMOS because only off reaches this cell; it drops 4 to 6 mV.
+XMcutslow slowtop off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends pg_cmfb

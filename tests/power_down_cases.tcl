@@ -92,6 +92,14 @@ equal figures/power_down_garbled_fails {list $code [string match "*expected 4 nu
 lassign [figures power_down [power_down_cases::folder pd_missing] SIGNOFF_VDD 1.8] code output
 equal figures/power_down_missing_fails {list $code [string match "*missing data file*" $output]} {1 1}
 
+# The fully differential bench reads the same record
+set folder [power_down_cases::folder pd_fd]
+write_rows [file join $folder power_down.data] [power_down_cases::record off 0.5e-6]
+lassign [figures fd_power_down $folder SIGNOFF_VDD 1.8] code output
+near figures/fd_power_down_known {figure_value $output current_ua} 0.5 1e-4
+lassign [figures fd_power_down [power_down_cases::folder pd_fd_missing] SIGNOFF_VDD 1.8] code output
+equal figures/fd_power_down_missing_fails {list $code [string match "*missing data file*" $output]} {1 1}
+
 # Largest values by magnitude, in both orders
 
 equal power_down/largest_two {measure::largest {a 1e-9 b 3e-6 c 2e-6} 2} {b 3e-6 c 2e-6}

@@ -173,3 +173,92 @@ equal figures/enable_ramp_error_text_fails {set code} 1
 file delete [file join $folder enable_ramp.data]
 lassign [figures enable_ramp $folder] code output
 equal figures/enable_ramp_missing_table_fails {set code} 1
+
+# Fully differential wake-up: the same record as differential outputs, 0.4 V peak, with the
+# woken copy's output common mode less vcm as a sixth column. It rests at 3 mV while the copy
+# is off and follows [common dt] from the crossing on.
+namespace eval wake_cases {
+    variable fd_rules [dict merge $rules {common_band 0.02}]
+}
+
+proc wake_cases::fd_record {deviation common args} {
+    set crossing [expr {[dict get [dict merge {edge 25e-6} $args] edge] + 5e-9}]
+    lmap row [wake_cases::record $deviation {*}$args] {
+        lassign $row t on woken en current
+        set level [expr {$t < $crossing ? 0.003 : [apply $common [expr {$t - $crossing}]]}]
+        list $t [expr {$on - 0.9}] [expr {$woken - 0.9}] $en $current $level
+    }
+}
+
+proc wake_cases::fd_wake {deviation common args} {
+    lindex [measure::wake_time [wake_cases::fd_record $deviation $common {*}$args] 0.9 $wake_cases::fd_rules] 0
+}
+
+# A common mode 0.3 V off decaying with 1 us reaches 20 mV after 1 us ln 15, later than the
+# difference; one decaying with 0.2 us gets there first, so the difference sets the figure.
+set common_slow {{dt} {expr {0.3*exp(-$dt/1e-6)}}}
+set common_fast {{dt} {expr {0.3*exp(-$dt/0.2e-6)}}}
+set common_settled {{dt} {expr {0.003}}}
+set common_slow_answer [expr {1e-6*log(15.0)}]
+
+near wake_fd/common_later {wake_cases::fd_wake $decay $common_slow} $common_slow_answer 10e-9
+near wake_fd/common_earlier {wake_cases::fd_wake $decay $common_fast} $decay_answer 10e-9
+near wake_fd/common_below_vcm {wake_cases::fd_wake $decay {{dt} {expr {-0.3*exp(-$dt/1e-6)}}}} $common_slow_answer 10e-9
+near wake_fd/difference_later {wake_cases::fd_wake {{dt} {expr {$dt < 3e-6 ? 0.3 : 0.0}}} $common_slow} 3e-6 15e-9
+near wake_fd/common_settled {wake_cases::fd_wake $decay $common_settled} $decay_answer 10e-9
+# without the rule the common mode is not read, and the record keeps its five columns
+near wake_fd/single_ended_unchanged {lindex [measure::wake_time [wake_cases::record $decay] 0.9 $wake_cases::rules] 0} $decay_answer 10e-9
+
+fails wake_fd/never_wakes {wake_cases::fd_wake {{dt} {expr {0.3}}} $common_fast} "*outputs still differ*never wakes"
+fails wake_fd/common_never_settles {wake_cases::fd_wake $decay {{dt} {expr {0.025}}}} "*common mode is still 25 mV*never wakes"
+fails wake_fd/common_settles_in_tail {wake_cases::fd_wake $decay {{dt} {expr {$dt < 18.5e-6 ? -0.1 : 0.0}}}} "*common mode is still*"
+fails wake_fd/never_off {wake_cases::fd_wake $decay $common_slow off_current 0.86e-3} "*never off"
+fails wake_fd/five_columns {measure::wake_time [wake_cases::record $decay] 0.9 $wake_cases::fd_rules} "*not {t on woken en current common}*"
+set negative_rules [dict replace $wake_cases::fd_rules common_band -0.02]
+fails wake_fd/common_band_negative {measure::wake_time [wake_cases::fd_record $decay $common_slow] 0.9 $negative_rules} "*rule common_band*"
+
+# End to end: wrdata's sixteen columns, each vector with its own time: both copies' outputs
+# about vcm = 0.9 V, en, both supply currents, vcm
+proc wake_cases::fd_folder {name rows {supply_ma 1.34}} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file mkdir $folder
+    write_rows [file join $folder op.data] [list [list 0 $supply_ma]]
+    write_rows [file join $folder wake_up.data] [lmap row $rows {
+        lassign $row t on woken en current common
+        list $t [expr {0.9 + $on/2.0}] $t [expr {0.9 - $on/2.0}] \
+            $t [expr {0.9 + $common + $woken/2.0}] $t [expr {0.9 + $common - $woken/2.0}] \
+            $t $en $t $current $t 1.34e-3 $t 0.9
+    }]
+    return $folder
+}
+
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_common [wake_cases::fd_record $decay $common_slow]] SIGNOFF_VDD 1.8] code output
+near figures/fd_wake_up_common_later {expr {[figure_value $output wake_us]*1e-6}} $common_slow_answer 10e-9
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_decay [wake_cases::fd_record $decay $common_fast]] SIGNOFF_VDD 1.8] code output
+near figures/fd_wake_up_difference_later {expr {[figure_value $output wake_us]*1e-6}} $decay_answer 10e-9
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_never [wake_cases::fd_record {{dt} {expr {0.3}}} $common_fast]] SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_never_wakes_fails {list $code [string match "*never wakes*" $output]} {1 1}
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_common_off [wake_cases::fd_record $decay {{dt} {expr {0.025}}}]] SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_common_never_settles_fails {list $code [string match "*common mode is still*" $output]} {1 1}
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_never_off [wake_cases::fd_record $decay $common_slow off_current 0.86e-3]] SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_never_off_fails {list $code [string match "*never off*" $output]} {1 1}
+lassign [figures fd_wake_up [wake_cases::fd_folder fd_wake_bias_off [wake_cases::fd_record $decay $common_slow] 0.002] SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_bias_off_at_operating_point_fails {set code} 1
+set folder [wake_cases::fd_folder fd_wake_apart [wake_cases::fd_record $decay $common_slow]]
+set rows [measure::read_table [file join $folder wake_up.data] 16]
+write_rows [file join $folder wake_up.data] [lreplace $rows 100 100 [lreplace [lindex $rows 100] 14 14 0.0]]
+lassign [figures fd_wake_up $folder SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_vectors_apart_fails {list $code [string match "*different times*" $output]} {1 1}
+set folder [wake_cases::fd_folder fd_wake_garbled {}]
+file copy -force [file join $cases wake fd_wake_up_garbled.data] [file join $folder wake_up.data]
+lassign [figures fd_wake_up $folder SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_garbled_table_fails {list $code [string match "*expected 16 numbers*" $output]} {1 1}
+file delete [file join $folder wake_up.data]
+lassign [figures fd_wake_up $folder SIGNOFF_VDD 1.8] code output
+equal figures/fd_wake_up_missing_table_fails {list $code [string match "*missing data file*" $output]} {1 1}
+
+lassign [figures fd_enable_ramp [wake_cases::ramp_folder fd_ramp_rest [wake_cases::ramp 0.6e-6]]] code output
+near figures/fd_enable_ramp_off_ua {figure_value $output off_ua} 0.6 0.001
+lassign [figures fd_enable_ramp [wake_cases::ramp_folder fd_ramp_latched [wake_cases::ramp 0.3e-6 latched 1]]] code output
+near figures/fd_enable_ramp_latched_on {figure_value $output off_ua} 850.0 0.001
