@@ -6,15 +6,16 @@ MAIN := signoff/pinion_gain.toml
 FD := signoff/pinion_gain_fd.toml
 SIM_JOBS ?= 2
 
-.PHONY: all layout layout_png integrate sim breakdown crossings datasheet unit test signoff clean
+.PHONY: all layout layout_png integrate symmetry sim breakdown crossings datasheet unit test signoff clean
 
 all: test
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-# pg_core and pg_bias drawn from the kit's generators, then placed as one macro with its LEF:
-# build/layout/pg_core.gds, pg_bias.gds, pinion_gain.gds and pinion_gain.lef
-LAYOUTS := pg_core pg_bias pinion_gain
+# pg_core, pg_bias and pg_fd_core drawn from the kit's generators, then placed as the two
+# macros with their LEFs: build/layout/*.gds, pinion_gain.lef and pinion_gain_fd.lef
+LAYOUTS := pg_core pg_bias pg_fd_core pinion_gain pinion_gain_fd
+MACROS := pinion_gain pinion_gain_fd
 
 layout:
 	@rm -rf build/layout && mkdir -p build/layout
@@ -24,22 +25,33 @@ layout:
 	        || { tail -20 build/layout/$$cell.log; exit 1; }; \
 	    test -s build/layout/$$cell.gds || { echo "layout: no build/layout/$$cell.gds"; exit 1; }; \
 	done
-	@test -s build/layout/pinion_gain.lef || { echo "layout: no build/layout/pinion_gain.lef"; exit 1; }
+	@for macro in $(MACROS); do \
+	    test -s build/layout/$$macro.lef || { echo "layout: no build/layout/$$macro.lef"; exit 1; }; \
+	done
 
-# The macro's LEF in an OpenROAD flow of the kit's standard cells: buffers on the digital
+# Each macro's LEF in an OpenROAD flow of the kit's standard cells: buffers on the digital
 # pins, every signal pin routed, vdd and vss on a power grid of its own (build/integrate/).
-# The last line is the verdict.
+# The last line of each run is its verdict.
 OPENROAD := openroad -exit -no_init -threads 2
 
 integrate: layout
-	@echo "openroad layout/integrate.tcl"
-	@$(OPENROAD) layout/integrate.tcl > build/integrate.log 2>&1; status=$$?; \
-	    grep -E '^(integrate:|INTEGRATE )' build/integrate.log || tail -20 build/integrate.log; \
-	    exit $$status
+	@mkdir -p build/integrate
+	@for macro in $(MACROS); do \
+	    echo "openroad layout/integrate.tcl: $$macro"; \
+	    MACRO=$$macro $(OPENROAD) layout/integrate.tcl > build/integrate/$$macro.log 2>&1; status=$$?; \
+	    grep -E '^(integrate:|INTEGRATE )' build/integrate/$$macro.log || tail -20 build/integrate/$$macro.log; \
+	    test $$status -eq 0 || exit $$status; \
+	done
 
-# The picture of the drawn macro in the datasheet and design notes
+# The mirrored nets of the drawn pg_fd_core, compared on signoff's extraction of it
+symmetry: layout
+	$(SIGNOFF) extract signoff/pg_fd_core.toml pg_fd_core
+	tclsh layout/symmetry.tcl build/extracted/pg_fd_core.spice
+
+# The pictures of the drawn macros in the datasheet, README and design notes
 layout_png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/pinion_gain.gds doc/pinion_gain_layout.png
+	$(PYTHON_EXE) layout/plot.py build/layout/pinion_gain_fd.gds doc/pinion_gain_fd_layout.png
 
 # Whole IP at the typical corner, single-ended and fully differential: the function and
 # bandwidth benches, figures printed
@@ -63,12 +75,14 @@ breakdown:
 	$(SIGNOFF) sim $(MAIN) power_down_breakdown --schematic --corner ff_hot
 	$(SIGNOFF) sim $(FD) fd_noise_breakdown --schematic --corner tt --at temp=85
 	$(SIGNOFF) sim $(FD) fd_noise_breakdown --schematic --corner ss_cold --at temp=85
-	$(SIGNOFF) sim $(FD) fd_cmfb_poles --corner $(DATASHEET_CORNERS) --at code=0,3 -j $(SIM_JOBS)
+	$(SIGNOFF) sim $(FD) fd_cmfb_poles --schematic --corner $(DATASHEET_CORNERS) --at code=0,3 -j $(SIM_JOBS)
 
 # Crossings outside the signed-off corners, one run of each bench at each, recorded in
 # doc/crossings.rst. A bench that fails or misses still lets the others run.
 CROSSINGS := ff_hot_lowv,ss_cold_highv,ss_cold_plow,ss_hot_plow,ff_hot_phigh,ff_cold_phigh
 CROSSING_BENCHES := gain bandwidth loop thd noise startup function power_down wake_up
+FD_CROSSING_BENCHES := fd_gain fd_bandwidth fd_loop fd_cmloop fd_thd fd_noise fd_startup fd_rejection \
+    fd_function fd_power_down fd_wake_up
 
 crossings: layout
 	@mkdir -p build/crossings
@@ -80,6 +94,11 @@ crossings: layout
 	@{ echo "== op"; $(SIGNOFF) sim crossings/pg_margins.toml op --corner $(CROSSINGS) --samples 0 \
 	    -j $(SIM_JOBS) --out build/crossings/op || echo "== op: exit $$?"; } 2>&1 \
 	    | tee -a build/crossings/crossings.log
+	@for bench in $(FD_CROSSING_BENCHES); do \
+	    echo "== $$bench"; \
+	    $(SIGNOFF) sim crossings/pinion_gain_fd.toml $$bench --corner $(CROSSINGS) --samples 0 \
+	        -j $(SIM_JOBS) --out build/crossings/$$bench || echo "== $$bench: exit $$?"; \
+	done 2>&1 | tee -a build/crossings/crossings.log
 
 # Datasheet curves and tables from fresh runs: both whole runs, the datasheet benches at their
 # corners, then the data files, doc/plots/*.png, doc/characteristics.rst and the README's results,
@@ -122,14 +141,23 @@ datasheet:
 unit:
 	tclsh tests/run.tcl
 
-# Every configuration, whole; the last line of each run is its verdict
+# Every configuration, whole; the last line of each run is its verdict. The fully
+# differential run, the longest, goes alongside the others and its output follows theirs; the
+# target fails when any run fails, after all have ended.
 signoff: layout
-	@set -e; for config in $(CONFIGS); do \
+	@status=0; \
+	echo "== $(SIGNOFF) run $(FD), alongside the others, into build/signoff_fd.log"; \
+	$(SIGNOFF) run $(FD) > build/signoff_fd.log 2>&1 & fd=$$!; \
+	for config in $(filter-out $(FD),$(CONFIGS)); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config; \
-	done
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	wait $$fd || status=1; \
+	echo "== $(SIGNOFF) run $(FD)"; \
+	cat build/signoff_fd.log; \
+	exit $$status
 
-test: unit layout integrate signoff
+test: unit layout integrate symmetry signoff
 
 clean:
 	rm -rf build

@@ -144,10 +144,50 @@ proc draw::stripes {dev parity} {
     return $result
 }
 
+# A placed device cell moved right by dx (left when negative), with the ring, gates and
+# stripes recorded in its dict moved alike
+proc draw::shift {dev name dx} {
+    select cell $name
+    if {$dx >= 0} {move e [um $dx]} else {move w [um [expr {-$dx}]]}
+    select clear
+    lassign [dict get $dev ring] x1 y1 x2 y2
+    dict set dev ring [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
+    dict set dev gates [lmap x [dict get $dev gates] {expr {$x + $dx}}]
+    dict set dev stripes [lmap x [dict get $dev stripes] {expr {$x + $dx}}]
+    return $dev
+}
+
 # Metal1 bar over the gate contacts
 proc draw::gate_bar {dev} {
     lassign [dict get $dev gates] gx1 gx2
     set y [dict get $dev bar]
     rect metal1 [expr {$gx1 + 0.04}] [expr {$y - 0.115}] \
         [expr {$gx2 - 0.04}] [expr {$y + 0.115}]
+}
+
+# Port labels of a drawn cell, name to a list of centres in its own um, from the .mag file
+# its script left behind. The file counts in 10 nm units, scaled by its magscale line when
+# it has one.
+proc draw::labels {path} {
+    if {![file exists $path]} {
+        error "no $path: draw its cell first"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    set scale 0.01
+    if {[regexp -line {^magscale ([0-9]+) ([0-9]+)$} $text - numerator denominator]} {
+        set scale [expr {0.01 * $numerator / $denominator}]
+    } elseif {[regexp -line {^magscale} $text]} {
+        error "$path has a magscale line that this reader does not know"
+    }
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "flabel"} {
+            lassign [lrange $line 2 5] x1 y1 x2 y2
+            dict lappend found [lindex $line end] \
+                [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
+        }
+    }
+    return $found
 }

@@ -18,6 +18,7 @@ interp alias {} drive::vwire {} draw::vrun
 interp alias {} drive::via {} draw::via
 interp alias {} drive::gate_bar {} draw::gate_bar
 interp alias {} drive::stripes {} draw::stripes
+interp alias {} drive::shift {} draw::shift
 
 # Metal3 pad with its via2 array, labelled as a port
 proc drive::pad {net x1 y1 x2 y2} {
@@ -159,18 +160,6 @@ proc drive::side_strap {dev parity x y} {
     strap $dev $parity $y1 $y2 $left $right
     vwire metal2 $x $y1 [expr {$y + 0.25}]
     via via1 $x $y
-}
-
-# A placed device moved right by dx
-proc drive::shift {dev name dx} {
-    select cell $name
-    move e [um $dx]
-    select clear
-    lassign [dict get $dev ring] x1 y1 x2 y2
-    dict set dev ring [list [expr {$x1 + $dx}] $y1 [expr {$x2 + $dx}] $y2]
-    dict set dev gates [lmap x [dict get $dev gates] {expr {$x + $dx}}]
-    dict set dev stripes [lmap x [dict get $dev stripes] {expr {$x + $dx}}]
-    return $dev
 }
 
 proc drive::ring_top {dev} {

@@ -74,15 +74,15 @@ proc draw_pg_input {} {
     pg_input::draw
 }
 
-proc pg_input::draw {} {
-    draw::fresh pg_input
-
-    # Outline
-    # Everything is mirrored about the pair's centre line except the vbt
-    # pad and its strap on the left, and the diode fingers in the tail.
-    set right_edge 117.5
-    set top_edge 60.0
-    set pair_left 11.0
+# Input pair
+#
+# Eight groups of 28 fingers (5 um, L 0.5 um) of devices A and B in two rows,
+# ABBA over BAAB, with a two-finger dummy at each row end and a p+ ring whose
+# lower left corner is at left bottom. drain_net names the drains of A and B.
+# The drain strap of left_net stands 4 um left of the ring, that of right_net
+# is its mirror image, and a tail strap stands 2 um off each side.
+proc pg_input::pair {left bottom drain_net left_net right_net} {
+    set pair_left $left
     set dummy_width 1.87
     set group_width 22.41
     set group_gap 0.59
@@ -95,31 +95,33 @@ proc pg_input::draw {} {
     set centre [expr {($pair_left + $pair_right) / 2.0}]
 
     # vertical m1 straps, each 1 um wide
-    set d1_strap {7.0 8.0}
-    set tail_left {9.0 10.0}
-    set tail_right [list [expr {2 * $centre - 10.0}] [expr {2 * $centre - 9.0}]]
-    set vbt_strap {21.5 22.5}
-    set o1_strap [list [expr {2 * $centre - 8.0}] [expr {2 * $centre - 7.0}]]
+    set left_strap [list [expr {$pair_left - 4.0}] [expr {$pair_left - 3.0}]]
+    set tail_left [list [expr {$pair_left - 2.0}] [expr {$pair_left - 1.0}]]
+    set tail_right [list [expr {2 * $centre - ($pair_left - 1.0)}] \
+        [expr {2 * $centre - ($pair_left - 2.0)}]]
+    set right_strap [list [expr {2 * $centre - ($pair_left - 3.0)}] \
+        [expr {2 * $centre - ($pair_left - 4.0)}]]
 
-    # Input pair
-    # Eight groups of 28 fingers (5 um, L 0.5 um), A = Xinn and B = Xinp,
-    # with a two-finger dummy at each row end. The bottom row is upside down
-    # so both rows bring their gates to the channel between them.
-    set pair_bottom 31.04
+    # Rows
+    # The bottom row is upside down so both rows bring their gates to the
+    # channel between them.
+    set pair_bottom $bottom
     set row_height 5.57
     set lower_row [expr {$pair_bottom + 1.4}]
     set upper_row [expr {$lower_row + $row_height + 3.8}]
     set pair_top [expr {$upper_row + $row_height + 1.4}]
     set pitch 0.79
     set rows [dict create \
-        lower [dict create y $lower_row flip 1 pattern {B A A B} order {o1 tail d1}] \
-        upper [dict create y $upper_row flip 0 pattern {A B B A} order {d1 tail o1}]]
+        lower [dict create y $lower_row flip 1 pattern {B A A B} \
+            order [list $right_net tail $left_net]] \
+        upper [dict create y $upper_row flip 0 pattern {A B B A} \
+            order [list $left_net tail $right_net]]]
     set bus_offsets {{0.55 1.75} {2.15 3.35} {3.75 4.95}}
     set channel [expr {$lower_row + $row_height + 0.6}]
-    set inp_track [list [expr {$channel + 0.5}] [expr {$channel + 1.1}]]
-    set inn_track [list [expr {$channel + 1.5}] [expr {$channel + 2.1}]]
-    set drain_net [dict create A d1 B o1]
-    set gate_track [dict create A $inn_track B $inp_track]
+    set lower_track [list [expr {$channel + 0.5}] [expr {$channel + 1.1}]]
+    set upper_track [list [expr {$channel + 1.5}] [expr {$channel + 2.1}]]
+    set gate_track [dict create A $upper_track B $lower_track]
+    set groups [dict create A {} B {}]
 
     ring p $pair_left $pair_bottom $pair_right $pair_top {left right bottom top}
 
@@ -128,8 +130,8 @@ proc pg_input::draw {} {
         set flip [dict get $settings flip]
 
         # Bus spans, counted from the channel. The drain buses swap places
-        # between the rows, so d1 and o1 each have one bus next to the
-        # channel and one next to the ring.
+        # between the rows, so each drain has one bus next to the channel
+        # and one next to the ring.
         set buses [dict create]
         foreach net [dict get $settings order] offset $bus_offsets {
             lassign $offset low high
@@ -143,22 +145,25 @@ proc pg_input::draw {} {
 
         # Gate bars reach 0.6 um into the channel. Stubs of the two rows sit
         # 4 um and 8 um off the group centre so that the long ones, which
-        # cross the nearer track, never meet.
+        # cross the nearer track, never meet. gate_y is the middle of the
+        # diffusion.
         if {$flip} {
             set bar [list [expr {$y + 5.29}] [expr {$y + $row_height + 0.6}]]
             set stub_offset 8.0
+            set gate_y [expr {$y + 2.63}]
         } else {
             set bar [list [expr {$y - 0.6}] [expr {$y + 0.28}]]
             set stub_offset 4.0
+            set gate_y [expr {$y + 2.94}]
         }
 
         set position 0
         foreach side [dict get $settings pattern] {
             set x [expr {$group_x + $position * $group_step}]
             device pair_${row}_$position sky130_fd_pr__nfet_01v8_lvt $x $y $flip \
-                w 5 l 0.5 nf 28 guard 0 topc 0 ;# Xinn (A) or Xinp (B)
+                w 5 l 0.5 nf 28 guard 0 topc 0 ;# a quarter of A or B
 
-            # sources to tail, drains to d1 or o1
+            # sources to tail, drains to their own bus
             for {set column 0} {$column <= 28} {incr column} {
                 set stripe [expr {$x + 0.145 + $column * $pitch}]
                 if {$column % 2} {
@@ -186,6 +191,7 @@ proc pg_input::draw {} {
                 via1 [expr {$stub_x - 0.22}] [expr {$track_low + 0.03}] \
                     [expr {$stub_x + 0.22}] [expr {$track_high - 0.03}]
             }
+            dict lappend groups $side [list $group_centre $gate_y]
             incr position
         }
 
@@ -202,88 +208,182 @@ proc pg_input::draw {} {
         bus [lindex $tail_left 0] [lindex $tail_right 1] [dict get $buses tail]
         strap_via $tail_left {*}[dict get $buses tail]
         strap_via $tail_right {*}[dict get $buses tail]
-        bus [lindex $d1_strap 0] [expr {$groups_end + 0.3}] [dict get $buses d1]
-        strap_via $d1_strap {*}[dict get $buses d1]
-        bus [expr {$group_x - 0.3}] [lindex $o1_strap 1] [dict get $buses o1]
-        strap_via $o1_strap {*}[dict get $buses o1]
+        bus [lindex $left_strap 0] [expr {$groups_end + 0.3}] [dict get $buses $left_net]
+        strap_via $left_strap {*}[dict get $buses $left_net]
+        bus [expr {$group_x - 0.3}] [lindex $right_strap 1] [dict get $buses $right_net]
+        strap_via $right_strap {*}[dict get $buses $right_net]
         dict set rows $row buses $buses
     }
 
-    # input tracks to the left edge
+    # where a gate track from the left edge ends, past both devices' stubs
     set tracks_end [expr {$groups_end - $group_width / 2.0 + 8.5}]
-    bus 1.0 $tracks_end $inn_track
-    bus 1.0 $tracks_end $inp_track
 
-    # Tail
-    # Two rows of 31 fingers (10 um, L 2 um) facing a shared gate plate, 3
-    # of them the diode Xtaild and 59 Xtail. A diode finger can share no
-    # drain stripe with Xtail, so the diode is the first finger of the lower
-    # row and the pair around stripe 23 of the upper row, which puts its
-    # centroid on the centre line. The rows take their drains on opposite
-    # stripes for that.
+    return [dict create centre $centre right $pair_right top $pair_top \
+        channel $channel tracks $gate_track tracks_end $tracks_end rows $rows \
+        straps [dict create $left_net $left_strap tail_left $tail_left \
+            tail_right $tail_right $right_net $right_strap] \
+        groups $groups]
+}
+
+# Tail
+#
+# Two rows of 10/2 um fingers facing a shared gate plate, centred on centre,
+# in a p+ ring from bottom up. The lower row takes its drains on the even
+# stripes and the upper row on the odd ones. rows gives each row its finger
+# count and the drain stripes of the diode, which join the gate plate, and of
+# the replica, which get a bus of their own; every other drain is on tail.
+proc pg_input::tail {centre bottom rows tail_left tail_right} {
     set tail_pitch 2.29
-    set tail_fingers 31
-    set tail_width [expr {$tail_fingers * $tail_pitch + 0.29}]
-    set tail_x [expr {$centre - $tail_width / 2.0}]
-    set tail_end [expr {$tail_x + $tail_width}]
     set tail_height 10.57
-    set tail_bottom 4.5
+    set tail_bottom $bottom
     set lower_y [expr {$tail_bottom + 1.5}]
     set upper_y [expr {$lower_y + $tail_height + 1.4}]
     set tail_top [expr {$upper_y + $tail_height + 1.5}]
-    set lower_vss [list [expr {$lower_y + 0.6}] [expr {$lower_y + 4.0}]]
-    set lower_tail [list [expr {$lower_y + 4.5}] [expr {$lower_y + 10.0}]]
     set vbt_line [list [expr {$lower_y + 10.45}] [expr {$upper_y + 0.13}]]
-    set upper_tail [list [expr {$upper_y + 0.53}] [expr {$upper_y + 6.03}]]
-    set upper_vss [list [expr {$upper_y + 6.53}] [expr {$upper_y + 10.33}]]
-    set diode_lower 0
-    set diode_upper 23
+    set settings [dict create \
+        lower [dict create y $lower_y flip 1 parity 0 \
+            vss [list [expr {$lower_y + 0.6}] [expr {$lower_y + 4.0}]] \
+            tail [list [expr {$lower_y + 4.5}] [expr {$lower_y + 10.0}]] \
+            join [list [expr {$lower_y + 10.02}] [expr {$lower_y + 10.37}]]] \
+        upper [dict create y $upper_y flip 0 parity 1 \
+            tail [list [expr {$upper_y + 0.53}] [expr {$upper_y + 6.03}]] \
+            vss [list [expr {$upper_y + 6.53}] [expr {$upper_y + 10.33}]] \
+            join [list [expr {$upper_y + 0.2}] [expr {$upper_y + 0.55}]]]]
 
-    ring p [expr {$tail_x - 1.5}] $tail_bottom [expr {$tail_end + 1.5}] $tail_top \
-        {left right bottom top}
-    device tail_lower sky130_fd_pr__nfet_01v8_lvt $tail_x $lower_y 1 \
-        w 10 l 2 nf $tail_fingers guard 0 topc 0 ;# Xtaild (finger 0) and Xtail
-    device tail_upper sky130_fd_pr__nfet_01v8_lvt $tail_x $upper_y 0 \
-        w 10 l 2 nf $tail_fingers guard 0 topc 0 ;# Xtaild (fingers 22, 23) and Xtail
+    # Row outlines; the ring and the gate plate follow the wider row
+    set wide_x $centre
+    set wide_end $centre
+    dict for {row counts} $rows {
+        set fingers [dict get $counts fingers]
+        set width [expr {$fingers * $tail_pitch + 0.29}]
+        set x [expr {$centre - $width / 2.0}]
+        dict set settings $row x $x
+        dict set settings $row end [expr {$x + $width}]
+        dict set settings $row fingers $fingers
+        set wide_x [expr {min($wide_x, $x)}]
+        set wide_end [expr {max($wide_end, $x + $width)}]
 
-    # drains on even stripes in the lower row, odd ones in the upper row
-    for {set column 0} {$column <= $tail_fingers} {incr column} {
-        set stripe [expr {$tail_x + 0.145 + $column * $tail_pitch}]
-        if {$column % 2} {
-            stripe_via $stripe {*}$lower_vss
-            if {$column != $diode_upper} {
-                stripe_via $stripe {*}$upper_tail
+        foreach role {diode replica} {
+            set stripes {}
+            if {[dict exists $counts $role]} {
+                set stripes [dict get $counts $role]
             }
-        } else {
-            stripe_via $stripe {*}$upper_vss
-            if {$column != $diode_lower} {
-                stripe_via $stripe {*}$lower_tail
+            dict set settings $row ${role}_stripes $stripes
+        }
+
+        # The replica's bus takes the part of the tail span next to vss
+        if {[llength [dict get $settings $row replica_stripes]]} {
+            lassign [dict get $settings $row tail] low high
+            if {[dict get $settings $row flip]} {
+                dict set settings $row replica [list $low [expr {$low + 1.0}]]
+                dict set settings $row tail [list [expr {$low + 1.4}] $high]
+            } else {
+                dict set settings $row replica [list [expr {$high - 1.0}] $high]
+                dict set settings $row tail [list $low [expr {$high - 1.4}]]
             }
         }
     }
 
-    # gate plate, joined to the diode's drain stripes, out to vbt
-    rect metal1 [expr {$tail_x + 0.03}] [expr {$lower_y + 10.29}] \
-        [expr {$tail_end - 0.31}] [expr {$upper_y + 0.28}]
-    foreach {column low high} [list \
-            $diode_lower [expr {$lower_y + 10.02}] [expr {$lower_y + 10.37}] \
-            $diode_upper [expr {$upper_y + 0.2}] [expr {$upper_y + 0.55}]] {
-        set stripe [expr {$tail_x + 0.145 + $column * $tail_pitch}]
-        rect metal1 [expr {$stripe - 0.115}] $low [expr {$stripe + 0.115}] $high
+    ring p [expr {$wide_x - 1.5}] $tail_bottom [expr {$wide_end + 1.5}] $tail_top \
+        {left right bottom top}
+
+    set found [dict create diode {} replica {}]
+    dict for {row row_settings} $settings {
+        dict with row_settings {}
+        set gate_y [expr {$flip ? $y + 5.13 : $y + 5.44}] ;# the diffusion's middle
+        device tail_$row sky130_fd_pr__nfet_01v8_lvt $x $y $flip \
+            w 10 l 2 nf $fingers guard 0 topc 0 ;# the tail's own 10/2 um unit
+
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set stripe [expr {$x + 0.145 + $column * $tail_pitch}]
+            if {$column % 2 != $parity} {
+                stripe_via $stripe {*}$vss
+                continue
+            }
+            foreach role {diode replica} {
+                if {$column in [set ${role}_stripes]} {
+                    foreach finger [list [expr {$column - 1}] $column] {
+                        if {$finger >= 0 && $finger < $fingers} {
+                            dict lappend found $role [list \
+                                [expr {$x + 0.145 + ($finger + 0.5) * $tail_pitch}] $gate_y]
+                        }
+                    }
+                }
+            }
+            if {$column in $diode_stripes} {
+                rect metal1 [expr {$stripe - 0.115}] [lindex $join 0] \
+                    [expr {$stripe + 0.115}] [lindex $join 1]
+            } elseif {$column in $replica_stripes} {
+                stripe_via $stripe {*}$replica
+            } else {
+                stripe_via $stripe {*}$tail
+            }
+        }
+
+        # tail buses out to the straps
+        bus [lindex $tail_left 0] [lindex $tail_right 1] $tail
+        strap_via $tail_left {*}$tail
+        strap_via $tail_right {*}$tail
     }
+
+    # gate plate, joined to the diode's drain stripes
+    rect metal1 [expr {$wide_x + 0.03}] [expr {$lower_y + 10.29}] \
+        [expr {$wide_end - 0.31}] [expr {$upper_y + 0.28}]
+
+    return [dict create x $wide_x end $wide_end top $tail_top vbt_line $vbt_line \
+        rows $settings diode [dict get $found diode] replica [dict get $found replica]]
+}
+
+proc pg_input::draw {} {
+    draw::fresh pg_input
+
+    # Outline
+    # Everything is mirrored about the pair's centre line except the vbt
+    # pad and its strap on the left, and the diode fingers in the tail.
+    set right_edge 117.5
+    set top_edge 60.0
+
+    # Input pair, A = Xinn and B = Xinp
+    set pair_bottom 31.04
+    set pair [pair 11.0 $pair_bottom {A d1 B o1} d1 o1]
+    set centre [dict get $pair centre]
+    set channel [dict get $pair channel]
+    set pair_top [dict get $pair top]
+    set rows [dict get $pair rows]
+    set d1_strap [dict get $pair straps d1]
+    set o1_strap [dict get $pair straps o1]
+    set tail_left [dict get $pair straps tail_left]
+    set tail_right [dict get $pair straps tail_right]
+    set vbt_strap {21.5 22.5}
+
+    # input tracks to the left edge
+    set tracks_end [dict get $pair tracks_end]
+    bus 1.0 $tracks_end [dict get $pair tracks A]
+    bus 1.0 $tracks_end [dict get $pair tracks B]
+
+    # Tail
+    # Two rows of 31 fingers, 3 of them the diode Xtaild and 59 Xtail. A
+    # diode finger can share no drain stripe with Xtail, so the diode is the
+    # first finger of the lower row and the pair around stripe 23 of the
+    # upper row, which puts its centroid on the centre line.
+    set tail_bottom 4.5
+    set tail [tail $centre $tail_bottom {lower {fingers 31 diode 0} upper {fingers 31 diode 23}} \
+        $tail_left $tail_right]
+    set tail_x [dict get $tail x]
+    set tail_end [dict get $tail end]
+    set tail_top [dict get $tail top]
+    set vbt_line [dict get $tail vbt_line]
+    set lower_vss [dict get $tail rows lower vss]
+    set lower_tail [dict get $tail rows lower tail]
+    set upper_vss [dict get $tail rows upper vss]
+
+    # vbt from the gate plate to its pad
     bus [lindex $vbt_strap 0] [expr {$tail_x + 4.0}] $vbt_line
     via1 [expr {$tail_x + 0.93}] [expr {[lindex $vbt_line 0] + 0.05}] \
         [expr {$tail_x + 3.43}] [expr {[lindex $vbt_line 1] - 0.05}]
     strap_via $vbt_strap {*}$vbt_line
     strap $vbt_strap 0.5 [lindex $vbt_line 1]
     strap_via $vbt_strap 0.5 1.5
-
-    # tail buses out to the straps
-    foreach span [list $lower_tail $upper_tail] {
-        bus [lindex $tail_left 0] [lindex $tail_right 1] $span
-        strap_via $tail_left {*}$span
-        strap_via $tail_right {*}$span
-    }
 
     # vss plates down to the pad and up over both rings
     set inset_left [expr {$tail_x + 0.5}]

@@ -1,7 +1,8 @@
 # The macro's LEF in an integrator's OpenROAD flow: sky130_fd_sc_hd buffers on its digital
 # pins, every signal pin routed, vdd and vss on a power grid of the floorplan's own.
 # Run from the project's root: openroad -exit -no_init -threads 2 layout/integrate.tcl
-# MACRO_LEF and INTEGRATE_DIR override the abstract and the run folder.
+# MACRO names the macro (pinion_gain or pinion_gain_fd); MACRO_LEF and INTEGRATE_DIR override
+# its abstract and the run folder.
 
 set started [clock milliseconds]
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -13,20 +14,34 @@ proc setting {name default} {
     return $default
 }
 
-set lef [file normalize [setting MACRO_LEF [file join $root build layout pinion_gain.lef]]]
-set run [file normalize [setting INTEGRATE_DIR [file join $root build integrate]]]
-set macro pinion_gain
+set macro [setting MACRO pinion_gain]
+set lef [file normalize [setting MACRO_LEF [file join $root build layout $macro.lef]]]
+set run [file normalize [setting INTEGRATE_DIR [file join $root build integrate $macro]]]
 
-# Pins the macro must have, with the direction and use that the flow must read
-set expected {
-    vdd    {INOUT   POWER}
-    vss    {INOUT   GROUND}
-    vcm    {INPUT   ANALOG}
-    in     {INPUT   ANALOG}
-    out    {OUTPUT  ANALOG}
-    code0  {INPUT   SIGNAL}
-    code1  {INPUT   SIGNAL}
-    en     {INPUT   SIGNAL}
+# Pins each macro must have, with the direction and use that the flow must read
+set pin_tables {
+    pinion_gain {
+        vdd    {INOUT   POWER}
+        vss    {INOUT   GROUND}
+        vcm    {INPUT   ANALOG}
+        in     {INPUT   ANALOG}
+        out    {OUTPUT  ANALOG}
+        code0  {INPUT   SIGNAL}
+        code1  {INPUT   SIGNAL}
+        en     {INPUT   SIGNAL}
+    }
+    pinion_gain_fd {
+        vdd    {INOUT   POWER}
+        vss    {INOUT   GROUND}
+        vcm    {INPUT   ANALOG}
+        inp    {INPUT   ANALOG}
+        inn    {INPUT   ANALOG}
+        outp   {OUTPUT  ANALOG}
+        outn   {OUTPUT  ANALOG}
+        code0  {INPUT   SIGNAL}
+        code1  {INPUT   SIGNAL}
+        en     {INPUT   SIGNAL}
+    }
 }
 set buffered {code0 code1 en}
 set buffer sky130_fd_sc_hd__buf_2
@@ -90,6 +105,10 @@ proc vias_on {instance pin} {
 }
 
 set code [catch {
+    if {![dict exists $pin_tables $macro]} {
+        error "no pin table for a macro $macro"
+    }
+    set expected [dict get $pin_tables $macro]
     if {![info exists ::env(FLOW_HOME)]} {
         error "FLOW_HOME is not set, so the kit's sky130hd platform can't be found"
     }

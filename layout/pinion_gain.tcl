@@ -14,8 +14,9 @@ gds read ../pg_core.gds
 gds read ../pg_bias.gds
 
 source [file join $root layout draw.tcl]
+source [file join $root layout macro.tcl]
 
-namespace eval macro {}
+set top_cell pinion_gain
 
 # Pins in the schematic's order, with the class and use that the LEF gives them
 set pins {
@@ -27,91 +28,6 @@ set pins {
     code0  {input   signal}
     code1  {input   signal}
     en     {input   signal}
-}
-
-# Port labels of a block, name to centre in its own coordinates, from the .mag file its
-# script left in its folder. The file counts in 10 nm units, scaled by its magscale line
-# when it has one.
-proc macro::labels {cell} {
-    set path [file join $::out $cell $cell.mag]
-    if {![file exists $path]} {
-        error "no $path: draw $cell first"
-    }
-    set file [open $path]
-    set text [read $file]
-    close $file
-    set scale 0.01
-    if {[regexp -line {^magscale ([0-9]+) ([0-9]+)$} $text - numerator denominator]} {
-        set scale [expr {0.01 * $numerator / $denominator}]
-    } elseif {[regexp -line {^magscale} $text]} {
-        error "$path has a magscale line that this reader does not know"
-    }
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[lindex $line 0] eq "flabel"} {
-            lassign [lrange $line 2 5] x1 y1 x2 y2
-            dict set found [lindex $line end] \
-                [list [expr {($x1 + $x2) * $scale / 2.0}] [expr {($y1 + $y2) * $scale / 2.0}]]
-        }
-    }
-    return $found
-}
-
-proc macro::label_at {cell net} {
-    set found [labels $cell]
-    if {![dict exists $found $net]} {
-        error "$cell has no label $net"
-    }
-    dict get $found $net
-}
-
-# Bounding box of a block in microns
-proc macro::bbox {cell} {
-    load $cell
-    select top cell
-    units microns
-    set box [box values]
-    units internal
-    select clear
-    return $box
-}
-
-# A block with its own origin at x y. getcell puts the lower left corner of the block's
-# bounding box at the box, so the box goes to the origin plus that corner.
-proc macro::place {cell name x y} {
-    lassign [bbox $cell] left bottom
-    load pinion_gain
-    set x [expr {$x + $left}]
-    set y [expr {$y + $bottom}]
-    box values [draw::um $x] [draw::um $y] [draw::um $x] [draw::um $y]
-    getcell $cell
-    identify $name
-    select clear
-}
-
-# Where a block's label lands in the macro
-proc macro::at {cell net} {
-    lassign [label_at $cell $net] x y
-    lassign $::origin($cell) x0 y0
-    list [expr {$x0 + $x}] [expr {$y0 + $y}]
-}
-
-# Port on a drawn metal rectangle, with its class and use from the pin table. The label
-# covers the whole rectangle, so the LEF pin does too.
-proc macro::pin_rect {net layer x1 y1 x2 y2} {
-    draw::rect $layer $x1 $y1 $x2 $y2
-    box values [draw::um [expr {min($x1, $x2)}]] [draw::um [expr {min($y1, $y2)}]] \
-        [draw::um [expr {max($x1, $x2)}]] [draw::um [expr {max($y1, $y2)}]]
-    label $net FreeSans 0.1 0 0 0 c $layer
-    port make
-    lassign [dict get $::pins $net] class use
-    port class $class
-    port use $use
-}
-
-# Port on a 2 um square centred at x y
-proc macro::pin {net layer x y} {
-    pin_rect $net $layer [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
 # Top-down order of the channel tracks. Every line rises from pg_bias to its track, runs
@@ -308,7 +224,8 @@ foreach net {code0 code1} {
 }
 macro::pin en metal3 [expr {$left + 1.0}] $en_track
 
-# Outline of the macro, which the abstract takes for its size
+# Outline of the macro, which the abstract takes for its size; nothing may be drawn past it
+macro::check_outline $left $bottom $right $top
 box values [draw::um $left] [draw::um $bottom] [draw::um $right] [draw::um $top]
 property FIXED_BBOX [box values]
 
@@ -317,27 +234,8 @@ save pinion_gain
 writeall force
 gds write ../pinion_gain.gds
 
-# Abstract: pins on their metal, the rest obstructed. Magic obstructs only the layers the
-# macro draws, so a metal5 obstruction is added between the two rails to keep an
-# integrator's wires off x and the Cm1 top plates. It stands 4 um back from each rail,
-# because pdngen stops a metal5 strap about 3.6 um short of an obstruction, and a strap
-# that ends on the rail's edge gets no via.
-set setback 4.0
-lef write ../pinion_gain -hide
-set path [file join $out pinion_gain.lef]
-set file [open $path]
-set lef [read $file]
-close $file
-set met5 [format "      LAYER met5 ;\n        RECT %.3f %.3f %.3f %.3f ;\n" \
-    [expr {$left + $rail + $setback}] $bottom [expr {$right - $rail - $setback}] $top]
-set end "  END\nEND pinion_gain"
-set at [string last $end $lef]
-if {$at < 0 || [string first "  OBS\n" $lef] < 0} {
-    error "$path has no OBS section to extend"
-}
-set lef [string replace $lef $at [expr {$at + [string length $end] - 1}] "$met5$end"]
-set file [open $path w]
-puts -nonewline $file $lef
-close $file
+# Abstract: pins on their metal, the rest obstructed, and metal5 obstructed between the
+# two rails
+macro::write_lef pinion_gain [expr {$left + $rail}] $bottom [expr {$right - $rail}] $top
 
 quit -noprompt

@@ -3,10 +3,10 @@
 set integrate_cases [file join $root tests cases integrate]
 
 # The script's last line, from a run on one abstract in a folder of its own
-proc integrate_verdict {name} {
+proc integrate_verdict {name {macro pinion_gain}} {
     set folder [file join $::work integrate $name]
-    set command [list env MACRO_LEF=[file join $::integrate_cases $name.lef] INTEGRATE_DIR=$folder \
-        openroad -exit -no_init -threads 2 [file join $::root layout integrate.tcl]]
+    set command [list env MACRO=$macro MACRO_LEF=[file join $::integrate_cases $name.lef] \
+        INTEGRATE_DIR=$folder openroad -exit -no_init -threads 2 [file join $::root layout integrate.tcl]]
     catch {exec {*}$command 2>@1} output
     set verdict ""
     foreach line [split $output \n] {
@@ -37,5 +37,18 @@ if {[auto_execok openroad] eq ""} {
     } {
         fails integrate/${name}_fails "error \[integrate_verdict $name\]" $pattern
     }
+    fails integrate/fd_good_passes {
+        set verdict [integrate_verdict fd_good pinion_gain_fd]
+        if {![string match "INTEGRATE PASS: 10 of 10 pins*detailed routing with no violation; 8 signal pins routed*" $verdict]} {
+            error $verdict
+        }
+        error "passed"
+    } "passed"
+    fails integrate/fd_no_inn_fails "error \[integrate_verdict fd_no_inn pinion_gain_fd\]" \
+        "INTEGRATE FAIL: inn is not a pin of pinion_gain_fd*"
+    fails integrate/single_ended_abstract_as_fd_fails "error \[integrate_verdict good pinion_gain_fd\]" \
+        "INTEGRATE FAIL: *no macro pinion_gain_fd*"
+    fails integrate/unknown_macro_fails "error \[integrate_verdict good no_such_macro\]" \
+        "INTEGRATE FAIL: no pin table for a macro no_such_macro*"
     fails integrate/missing_abstract "error \[integrate_verdict no_such_file\]" "INTEGRATE FAIL: no */no_such_file.lef*"
 }
