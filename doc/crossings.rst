@@ -4,8 +4,8 @@ Crossings
 The five signed-off corners take process, supply, temperature and the passives together in
 the pairs where each row is worst. The specification's ranges also allow the crossings below,
 which ``make crossings`` runs once with one run of each bench. CI does not run them. The
-configurations are ``crossings/pinion_gain.toml`` and ``crossings/pg_margins.toml``, which
-include the signed-off ones and add these corners.
+configurations are ``crossings/pinion_gain.toml``, ``crossings/pg_margins.toml`` and
+``crossings/pinion_gain_fd.toml``, which include the signed-off ones and add these corners.
 
 =================  =======  ======  =======  ==================
 Crossing           Process  Supply  Temp.    Resistors and MIM
@@ -64,6 +64,41 @@ start from the zero-current state. One figure misses:
 The phase margin at ss_hot_plow, code 3, is 64.9 degrees, just under the plan's 65-degree
 budget and well above the 55-degree limit. The tail there is PTAT over a low resistor, so the
 crossover is as high as at ff_hot.
+
+Fully differential version
+--------------------------
+
+``make crossings`` runs the same crossings on ``crossings/pinion_gain_fd.toml``, which
+includes ``signoff/pinion_gain_fd.toml``, with pg_fd_core and pg_bias as their extracted
+layouts and en high through 1 kohm except in the power-down and wake-up benches. The run
+recorded here was the fully differential part of the target alone, by the same commands with
+8 jobs; ``make crossings`` appends it to ``build/crossings/crossings.log``. Gain and both phase margins give the worst of the four codes. The rejection rows are
+judged over the mismatch run at tt only, so the crossings read the output common mode
+alone.
+
+=========================  ========  ========  ========  ========  ========  ========  ==========
+Figure                     ff_hot    ss_cold   ss_cold   ss_hot    ff_hot    ff_cold   Limit
+                           lowv      highv     plow      plow      phigh     phigh
+=========================  ========  ========  ========  ========  ========  ========  ==========
+Gain error (dB)            0.054     0.058     0.057     0.056     0.055     0.058     within 0.3
+Bandwidth (MHz)            16.9      8.96      16.6      17.0      9.11      9.18      5 (8)
+Phase margin (deg)         65.3      72.1      65.6      64.9      71.3      71.8      55
+CM phase margin (deg)      75.0      68.1      73.1      77.7      68.2      64.6      55
+THD (dBc)                  -76.0     -65.9     -74.1     -76.0     -68.1     -66.0     -50 (-60)
+Noise (nV/rtHz)            7.23      8.13      7.43      7.43      8.06      8.06      10
+Start-up (us)              1.04      2.79      2.42      1.40      1.16      2.42      20
+Output common mode (mV)    4.47      0.60      3.01      5.74      1.16      1.83      20
+Function (dB)              18.05     18.06     18.06     18.06     18.06     18.06     17.7-18.3
+Power-down (uA)            2.81      0.0027    0.0026    0.052     3.34      0.0073    10
+Wake-up (us)               1.53      1.74      2.77      1.98      1.84      1.42      5
+=========================  ========  ========  ========  ========  ========  ========  ==========
+
+Every row is met at every crossing (``signoff sim`` prints the 1 uA power-down row, which
+holds at tt alone, as missed at the two fast hot crossings, as in the single-ended run). The
+common-mode phase margin is lowest at ff_cold_phigh, code 0: 64.6 degrees, against 68.6 at
+the worst signed-off corner and 9.6 degrees over the limit; its cause at that crossing was not
+broken down. The wake-up is longest at ss_cold_plow (2.77
+us), past the 2 us aimed at, as at ss_cold. Nothing was mended after this run.
 
 Earlier runs of ``make crossings``
 ----------------------------------

@@ -279,9 +279,10 @@ after that comparison, is off whenever kick is low.
 Layout
 ------
 
-``make layout`` runs three scripts in Magic: ``layout/pg_core.tcl`` and ``layout/pg_bias.tcl``
-draw the two blocks, and ``layout/pinion_gain.tcl`` places them as one macro and writes its
-LEF. Each block is drawn in a folder of its own under ``build/layout``. pg_core.tcl draws
+``make layout`` runs five scripts in Magic: ``layout/pg_core.tcl`` and ``layout/pg_bias.tcl``
+draw the single-ended IP's two blocks, and ``layout/pinion_gain.tcl`` places them as one macro
+and writes its LEF; ``layout/pg_fd_core.tcl`` and ``layout/pinion_gain_fd.tcl`` do the same
+for the fully differential version (see Fully differential version). Each block is drawn in a folder of its own under ``build/layout``. pg_core.tcl draws
 three regions, each a cell of its own from the kit's device generators, and then places them
 and draws the wires between them on fixed tracks. Inside a region the wiring is local interconnect, metal 1 and metal 2.
 Between regions it is metal 3, with the supply rails and two crossings on metal 4. Every net
@@ -555,11 +556,11 @@ Fully differential version
 pinion_gain_fd puts two single-ended chains (pg_second and pg_output, each with its own Cm1
 and Cm2) behind one differential first stage, pg_fd_input, and closes each through its own
 pg_network: network A from inp ends on fbn and taps to xp, network B from inn ends on fbp and
-taps to xn, so outp - outn = +G (inp - inn). pg_fd_core is not drawn yet. Every figure in this
-section is from the schematic of pg_fd_core with the wire-load estimates in its cells, and with
-pg_bias as its extracted layout: the rows from ``signoff run signoff/pinion_gain_fd.toml``
-(SIGNOFF PASS), the breakdowns from ``make breakdown`` (its ``fd_noise_breakdown`` runs take
-pg_bias as a schematic too).
+taps to xn, so outp - outn = +G (inp - inn). pg_fd_core is drawn (see Floorplan and symmetry
+below), and the rows of ``signoff run signoff/pinion_gain_fd.toml`` run on the extractions of
+pg_fd_core and pg_bias (SIGNOFF PASS). A figure below is from that run unless it names
+another; the breakdowns come from ``make breakdown`` on the schematic, and a DC current or
+voltage is the same on the schematic, since the extraction adds capacitance only.
 
 First stage. The tail is 60 fingers of 10/2 um (350 uA at tt), mirrored from three fingers
 on vbt as in pg_input, and the pair is pg_input's, 560/0.5 um a side. Each side's PMOS load
@@ -577,30 +578,36 @@ is a 3/0.5 um pair on four tail fingers (23 uA) whose sense side drains into the
 8/2 um, mirrored 1.5 times into each variable load: a common-mode transconductance near
 gm1/30, where the plan asks for gm1/18 or less. The slow path is an operational
 transconductance amplifier of 1/16 um devices on 0.9 uA behind a 100 kohm isolation
-resistor that integrates the error on 1.2 pF (trim) and pulls up to 6 uA more from the cmc
+resistor that integrates the error on 0.2 pF (trim) and pulls up to 6 uA more from the cmc
 diode through a 2/8 um device. The common-mode loop runs through the fast path and all three
 stages, and the Miller capacitors compensate it as they compensate the differential loop.
-The ``fd_cmfb_poles`` bench (``make breakdown``, codes 0 and 3 at the five corners) reads the
-path at the common-mode crossover:
+The ``fd_cmfb_poles`` bench (``make breakdown``, schematic, codes 0 and 3 at the five
+corners) reads the path at the common-mode crossover; the two crossovers are the extracted
+``fd_loop`` and ``fd_cmloop`` runs at every code:
 
 ===========================================  =========  =========
-Figure at the common-mode crossover          least      greatest
+Figure                                       least      greatest
 ===========================================  =========  =========
-Common-mode crossover (MHz)                  1.65       2.89
-Differential crossover, ``fd_loop`` (MHz)    6.45       15.0
-Sense node cms, lag (deg)                    1.94       2.23
-Sense pole, multiple of the crossover        25.6       29.6
-Error amplifier's own pole, multiple         15.6       26.2
-Integrating path's zero (kHz)                40.4       105
+Common-mode crossover, ``fd_cmloop`` (MHz)   1.33       2.33
+Differential crossover, ``fd_loop`` (MHz)    6.19       14.2
+Common-mode crossover, schematic (MHz)       1.50       2.63
+Sense node cms, lag (deg)                    1.77       2.04
+Sense pole, multiple of the crossover        28.1       32.4
+Error amplifier's own pole, multiple         20.4       45.1
+Integrating path's zero (kHz)                245        564
+Whole path from cms to cmc, lag (deg)        12.6       17.0
 ===========================================  =========  =========
 
-The common-mode crossover is 0.19 to 0.26 of the differential one at each corner, at codes 0
-and 3 (half or below in the plan), and each CMFB pole is 15.6 times the crossover or more (10 in
-row 30 of the design review). The split of the error amplifier's lag into its pole and the
-integrating zero takes tan(lag) = fz/f + f/fp at the crossover and four times above it; the
-whole path from the sensed common mode to cmc lags 6.0 to 7.8 degrees. The common-mode phase
-margin is 79.3 to 81.2 degrees at every corner and code, the differential one 66.0 (ff_hot,
-18 dB) to 82.1 degrees.
+The common-mode crossover is 0.16 to 0.22 of the differential one at each corner and code
+(half or below in the plan), and each CMFB pole is 20 times the crossover or more (10 in row
+30 of the design review). The split of the error amplifier's lag into its pole and the
+integrating zero takes tan(lag) = fz/f + f/fp at the crossover and four times above it. The
+zero sits 3.9 (ff_cold) to 5.5 times (ss_hot) under the common-mode crossover: the
+integrating capacitor went from 1.2 pF to 0.2 pF for the wake-up (see Power-down of the fully
+differential version), which moved the zero from 40 to 105 kHz up to 245 to 564 kHz and
+lowered the worst common-mode phase margin from 79.3 degrees (schematic, 1.2 pF) to 68.6
+degrees on the extraction (ss_cold, code 0), 13.6 degrees over the 55-degree row. The differential margin is 65.1 degrees at worst (ff_hot,
+18 dB).
 
 Where the output common mode comes from. At idle each o1 is pinned, because stage 2 must sink
 exactly its top source's current, so the loads must carry exactly half the tail. The fixed
@@ -608,16 +615,18 @@ part follows the tail through the replica, so only its mismatch and the 15% left
 variable part are to be made up through cmc. Without the slow path the remaining gap over the
 fast path's transconductance would be the common-mode error; with it, trim moves until the
 fast pair's input is balanced, and what is left is the integrating amplifier's own offset. The
-output common mode is 0.02 mV (ff_hot) to 2.8 mV (ss_hot) from vcm at the corners and at most
-5.3 mV over the 30 mismatch samples at tt (``output_cm`` rows, limit 20 mV).
+output common mode is 0.29 mV (ff_hot) to 3.0 mV (ss_hot) from vcm at the corners and at most
+5.09 mV over the 30 mismatch samples at tt (``output_cm`` rows, limit 20 mV).
 
 Operating point. Newton's method does not find the operating point of the balanced loop, whose
-integrating path leaves a DC gain near 1e8: neither gmin nor source stepping converges, and
-ngspice falls back to its transient operating point. The configuration runs that transient for
-100 us (``optran`` in ``[spice]``); signoff's note on each bench says that the point came from
-the fallback. The ``fd_rejection`` bench reads the output common mode from that point, and
-``fd_startup``, which ramps the supply from 0 V, settles to within 20 mV of vcm 5.7 us
-after the ramp at most.
+integrating path leaves a DC gain near 1e8: neither gmin nor source stepping converges. The
+configuration therefore starts every bench from ngspice's transient operating point alone,
+``optran 0 0 0 100n 40u 0`` in ``[spice]``, with the failing gmin and source steps skipped;
+signoff's note on each bench says that the point came from the transient. ngspice's default
+10 us left trim unsettled at ss_cold; on the schematic a 40 us start lands within 0.01 mV of
+a 100 us one in the output common mode, and a 20 us start 0.17 mV off. The ``fd_rejection``
+bench reads the output common mode from that point, and ``fd_startup``, which ramps the supply
+from 0 V, settles to within 20 mV of vcm 3.41 us after the ramp at most (ss_cold).
 
 Noise by block. The first stage is the single-ended one, so its pair gives the same 4.4 nV/rtHz
 at tt; the two networks are uncorrelated and each is referred to half the differential input,
@@ -638,20 +647,179 @@ Network switches        0.95       1.35         1.47       2.08
 Bias                    0.98       0            1.22       0
 vcm's 100 ohm source    1.63       0            1.63       0
 CMFB                    --         0.0003       --         0.0003
-Total                   6.77       7.70         7.32       8.36
+Total                   6.77       7.70         7.32       8.37
 ======================  =========  ===========  =========  ===========
 
 (ss is ss_cold's process and supply at 85 C; a 0 is below 1e-9 nV/rtHz.) The total is within
 the 8.1 nV/rtHz of the plan's budget at tt and the 8.5 aimed at, and under the 10 nV/rtHz row at
-every corner (8.36 at ss_cold and ss_hot).
+every corner: the noise row reads 7.70 at tt and 8.37 nV/rtHz at ss_cold and ss_hot on the
+extraction.
 
-Power. The IP draws 1.342 mA at tt, 2.42 mW (``power`` row, limit 2.5 mW), against the 2.2 mW
+Power. The IP draws 1.341 mA at tt, 2.41 mW (``power`` row, limit 2.5 mW), against the 2.2 mW
 aimed at: each side reuses pg_output as it is, idling at 268 uA against the 220 uA of the
 plan's budget, for 96 uA more than the plan. The tail takes 350 uA, the replica 17.5 uA, the
 fast CMFB path 23 uA and its slow path 1 uA. Bringing the output stage to 220 uA a side means a
-pg_output of the fully differential version's own, which is left until the core is drawn. At
-ss_cold pg_output idles at 179 uA (pg_margins op run, schematic), above the 145 uA that the
-plan's row 32 budgets for THD there, and the THD row reads -71.4 dBc at ss_cold.
+pg_output of the fully differential version's own, which is not drawn. At ss_cold pg_output
+idles at 179 uA (pg_margins op run, schematic), above the 145 uA that the plan's row 32
+budgets for THD there, and the THD row reads -65.1 dBc at ss_cold on the extraction, against
+-71.4 dBc on the schematic with its wire-load estimates; what moved it by 6 dB has not been
+traced, and the row's -50 dBc limit and -60 dBc stretch are met.
+
+Power-down of the fully differential version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+en reaches pinion_gain_fd after code1 and goes to pg_bias, whose two inverters make on and off
+and whose clamps hold its lines as in the single-ended IP. In pg_fd_core the clamps are kit
+devices at L = 0.5 um, each with the reason for its size in its cell:
+
+==============  ==============  =========  ================================================
+Clamp           Device          W/L (um)   What it holds
+==============  ==============  =========  ================================================
+XMclampo1p, n   pfet_01v8       4/0.5      o1p and o1n at vdd, so both second stages are off
+pg_output's     as single-ended            gp, gn, pb and nb of each output stage
+XMclamptrim     nfet_01v8       1/0.5      trim at vss, so Xtrim passes nothing
+XMcutslow       pfet_01v8       2/0.5      cuts the slow path's PMOS from vdd
+==============  ==============  =========  ================================================
+
+trim is held at vss rather than left floating: a floating trim drifts about 0.1 mV/us at 85 C
+(finding 38 of the review), so after a long power-down it would wake from anywhere; held low,
+every wake-up starts from one state, with the fast path carrying the whole variable load and
+the integrating path charging trim back from the error. With trim at vss the slow pair's
+gates, still near vcm, would pass 0.7 uA at tt from Xslowdiode through Xslowref into the
+clamp, and Xslowmirror as much again (1.42 uA in all at tt on the schematic). XMcutslow takes
+the slow path's PMOS off vdd in power-down, and in operation drops 4 to 6 mV.
+
+The wake-up is set by how fast the integrating path brings trim back. With the 1.2 pF of the
+first design the start-up from trim low (``fd_startup``, run first, as the review asks) took
+5.71 us at ss_cold and 5.49 us at ss_hot, and the wake-up 6.23 and 5.81 us (schematic), past
+the 5 us row. The capacitor was cut in steps to 0.2 pF, which trades the common-mode phase
+margin for speed (0.4 and 0.3 pF were tried on the way):
+
+===========  =======================  =======================  ======================
+Cslow        start-up, ss_cold and    wake-up, ss_cold and     CM margin, worst (deg)
+             ss_hot (us)              ss_hot (us)
+===========  =======================  =======================  ======================
+1.2 pF       5.71, 5.49               6.23, 5.81               79.3
+0.2 pF       2.71, 1.45               2.28, 2.00               about 70
+===========  =======================  =======================  ======================
+
+(schematic runs). About 1.1 us of each wake-up is the bias's own start-up. On the extraction
+the rows read:
+
+* ``power_down``: 0.0137 uA at tt (limit 1 uA, aim 0.1 uA); ``power_down_corners``: 3.34 uA at
+  ff_hot at most (limit 10 uA), about twice the single-ended IP's 1.7 uA there, with two
+  output stages.
+* ``ramp_off``: 3.34 uA at ff_hot at most, after en was toggled in the supply ramp and left low.
+* ``wake_up``: 2.02 us at tt, 2.52 at ss_cold, 1.68 at ff_hot, 2.22 at ss_hot and 1.62 us at
+  ff_cold (limit 5 us, aim 2 us, missed at ss_cold and ss_hot), from en's rising edge until
+  the differential output follows an always-on copy within 8 mV and the output common mode is
+  within 20 mV of vcm for good. The extraction adds 0.2 to 0.5 us to the schematic's figures.
+
+The planted fault ``trim_hold_left_out`` leaves XMclamptrim's drain on a net of its own in the
+schematic and in ``layout/cmfb.tcl``; trim then droops from its running level (0.89 to 0.80 V
+on the schematic), Xtrim stays on and the power_down row reads 5.49 uA at tt on the extraction
+(4.10 uA on the schematic). An o1 clamp left off was not chosen as the fault, because the loads
+lift a free o1 to vdd within a microsecond anyway (finding 41).
+
+Floorplan and symmetry
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: pinion_gain_fd_layout.png
+
+The macro as ``make layout_png`` draws it. ``layout/pg_fd_core.tcl`` draws the core, 401.5 x
+212.04 um (85,134 um2, signoff's area figure), from the region scripts: the networks, stage 2,
+the output stage and the Miller array of ``network.tcl`` and ``drive.tcl`` twice, the first
+stage of ``fd_input.tcl`` and the common-mode loop of ``cmfb.tcl``. The two halves are mirror
+images about the pair's centre line: side p (network A, the drive rows and the Miller array
+of outp) on the right, side n on the left, and every wire of a half is written once as a
+distance from the centre line. From the bottom:
+
+* The networks at the outer corners, each turned so that its x faces the pair, and between
+  them the first stage (``layout/fd_input.tcl``, 121 x 75.5 um) with xp and xn level with the
+  networks' x.
+* A band over the networks: the vdd rail, eight metal-4 tracks each shared by both halves
+  (code1, fbp, code0, fbn, vbp, vbn, off, on), so that fbp and fbn each run between two static
+  lines, and the vss rail of the drive rows.
+* Stage 2 and the output stage of each side on the band, the second vdd rail, and each side's
+  Miller array (five Cm1 units and Cm2, one unit size each, as in pg_core) over its output
+  stage.
+* pg_cmfb (``layout/cmfb.tcl``, 59.53 x 55.5 um) over the first stage between the two drive
+  rows, with the upper vdd rail stepping up over it. The bias lines come down in columns
+  beside it from pg_bias, which the macro places above, turned upside down between the two
+  Miller arrays.
+
+The two vss rails and the two vdd rails are each joined across the core on metal 5, so the
+core is whole without the macro's rails.
+
+First stage. The pair is pg_input's common-centroid array (eight groups of 28 fingers, ABBA
+over BAAB), drawn by the same procedures as the single-ended stage. The tail is two rows of
+10/2 um fingers, 31 and 35, because the tail diode and the replica tail each have three fingers,
+which can't balance in two rows of 33. The fixed loads, the variable loads and the replica
+diode share one array of 4/2 um fingers in two rows of 41 with dummies at the ends: one row
+of 82 would be twice the pair's width. Each row is its own mirror image with p and n
+exchanged, and the replica diode takes the fingers either side of the middle of both rows.
+The script prints each device's centroid (x from the region's left edge, y from its bottom,
+in um):
+
+=====================  =======  =======
+Devices                x        y
+=====================  =======  =======
+Xpairp, Xpairn         60.500   47.080
+Xloadp, Xloadn         60.500   64.860
+Xvarp, Xvarn           60.500   63.660
+Xrdiode                60.500   64.860
+Xtaild (tail diode)    60.500   19.317
+Xrtail (replica tail)  60.500   23.410
+=====================  =======  =======
+
+Every pair of devices shares its centroid, and every centroid sits on the centre line.
+
+pg_cmfb. The two 64 kohm sense resistors are four 49 um segments each, drawn as
+D A B A B A B A B D with a dummy at each end, and their two MIMs alike side by side. cms,
+cmslow and trim stay inside pg_cmfb, over the first stage's tail and away from the o1 and
+out wires: signoff's extraction of pg_fd_core holds no coupling capacitance from any of the
+three to o1p, o1n, outp or outn. The extracted sense resistors are 1.8% longer than the
+schematic's (65.19 kohm) and the isolation resistor 2.7%, since the extraction counts the
+segments' heads, and LVS matches them.
+
+Symmetry. A capacitance-only extraction leaves the DC point unchanged, so the output
+common-mode rows cannot see a layout asymmetry. ``make symmetry`` (inside ``make test``)
+extracts pg_fd_core with ``signoff extract`` and ``layout/symmetry.tcl`` sums the capacitance
+of each mirrored pair of nets, failing a pair that differs by more than 2% or 2 fF, whichever
+is larger (its own tests in ``tests/symmetry_cases.tcl`` include an asymmetric netlist and a
+missing and a garbled one). The sense resistors' outer ends are fbp and fbn; their inner ends
+are the one net cms.
+
+===========================  ===========  ===========  =============
+Pair                         side p (fF)  side n (fF)  allowed (fF)
+===========================  ===========  ===========  =============
+xp, xn                       205.79       206.08       4.12
+o1p, o1n                     643.41       644.38       12.89
+gnp, gnn                     79.66        79.66        2.00
+gpp, gpn                     77.44        77.44        2.00
+pb of the output stages      36.86        36.86        2.00
+nb of the output stages      32.12        32.12        2.00
+outp, outn                   542.67       542.69       10.85
+fbp, fbn                     112.01       111.44       2.24
+===========================  ===========  ===========  =============
+
+The macro. ``layout/pinion_gain_fd.tcl`` places the drawn pg_bias and pg_fd_core as the
+single-ended macro does, with the procedures both share in ``layout/macro.tcl``: the lower
+left corner at 0, 0; vss and vdd as metal-4 rails up the whole left and right edges; inn,
+outn, code0 and code1 on the left edge, inp and outp on the right, vcm on the bottom edge and
+en on the top; every pin with its direction and use; metal 5 obstructed over the core 4 um
+back from each rail. fbp and fbn are tied to outp and outn up the margins. The macro is 411.5
+x 218.04 um, 90,051 um2 by signoff's area figure: under the budget of 94,474 um2 (the
+single-ended macro) and over the 75,000 um2 aimed at. pg_bias sits in the notch between the
+two Miller arrays, so the macro is smaller than the two blocks' outlines added (92,674 um2).
+The core's width is set by its bottom row, the two networks (120.5 um each) and the first
+stage (121 um) side by side.
+``signoff run signoff/pinion_gain_fd_macro.toml`` passes DRC, LVS of the flattened macro, the
+LEF check and the bandwidth row on the extracted macro (8.54 MHz at ss_cold to 17.5 MHz), and
+``signoff run signoff/pg_fd_core.toml`` the core alone (8.71 to 17.4 MHz, pg_bias as its
+schematic). ``make integrate`` places the macro in OpenROAD as it does the single-ended one:
+10 of 10 pins read with their direction and use, 8 vias from the grid on each supply rail and
+0 violations.
 
 Design failures met on the way:
 
@@ -661,23 +829,48 @@ Design failures met on the way:
 * The output common mode was -4.6 to -7.4 mV from vcm at every corner without mismatch: the
   integrating amplifier's PMOS mirror worked at unequal drain voltages, its diode side against
   trim at the other. Its pair and mirror were lengthened (then 16/4 and 1/16 um); the output
-  common mode at the corners is now 2.8 mV or less.
+  common mode at the corners is now 3.0 mV or less.
 * The sense pole sat at 12 MHz, 4.9 times the common-mode crossover, because the sense node
   carried the integrating pair's gate as well as the fast pair's behind 80 kohm. The sense
   resistors went to 64 kohm, the fast pair to 3/0.5 um with the common-mode transconductance
   lowered to gm1/30, and the integrating pair moved behind a 100 kohm isolation resistor; the
-  sense pole is now 25.6 times the crossover or more.
+  sense pole is now 28 times the crossover or more.
 * No DC operating point: Newton, gmin stepping and source stepping all failed once the
   integrating path was in, and ngspice's default 10 us transient operating point left trim
   unsettled at ss_cold, 44 mV of output common mode. The transient operating point runs for
-  100 us.
+  40 us, with the failing steps skipped.
 * Start-up took 11 to 15 us at ss_cold. The integrator wound up after power-up: trim started
   at a rail and slewed at 0.1 V/us on the integrating path's current before the loads met the
   half tail. The fast path moved onto four tail fingers, enough to pull the loads to the half
   tail with trim still low, and the integrating pair went to strong inversion at 1/16 um on
-  0.9 uA with 1.2 pF and a 2/8 um trim device, so that trim slews at 0.8 V/us. Start-up is now
-  7.6 us at ss_cold and at most 6.2 us elsewhere (limit 20 us), and 5.7 us at ss_cold once
-  pg_bias had XMcasp_pull (see Power-down).
+  0.9 uA with a 2/8 um trim device.
+* Wake-up took 6.23 us at ss_cold and 5.81 us at ss_hot with trim held low, past the 5 us row:
+  the integrating path charged 1.2 pF from the error alone. Cslow went to 0.2 pF (table
+  above); the wake-up is now 2.52 us at ss_cold on the extraction.
+* The supply current with en low read 1.42 uA at tt on the schematic with trim clamped: the
+  slow pair's gates, still near vcm, passed current from its PMOS into the clamp. XMcutslow cuts
+  that PMOS from vdd in power-down; 0.0137 uA at tt now.
+* The first drawing of the core shorted o1 to vdd where the upper vdd rail steps up over
+  pg_cmfb; LVS found it, and the step was moved clear of o1's wire.
+* The metal-5 links between the rails had no cut: a via4 drawn 1 um square is under Magic's
+  1.18 um minimum for a via4 contact, so Magic painted no cut and LVS found the rails apart.
+  The links' via4 is painted 1.2 um square.
+* vcm's metal-4 riser up to pg_cmfb crossed the band's metal-4 rails. It now switches to
+  metal 3 below the band and passes under them.
+* The core's two vdd rails, and its two vss rails, met only in the macro's edge rails, so
+  pg_fd_core alone was not whole for its own LVS. Both pairs of rails are joined across the
+  core on metal 5.
+* ``make symmetry`` failed fbp and fbn by 4.07 fF: fbp ran beside the vdd rail and fbn beside
+  code1, different neighbours. The band's track order puts each between two static tracks now
+  (0.58 fF apart, 2.24 allowed).
+* The macro drew metal 4 1.5 um and metal 3 0.4 um past its left edge: pg_bias's vss strip and
+  the code pins' stubs were wires whose end caps overhang their end points. Signoff's LEF check
+  passed, and the area figure counted the 1.5 um. Both are drawn as rectangles from the edge,
+  and each macro script now stops when anything is drawn past the outline it gives the LEF
+  (``macro::check_outline``).
+* In the first region script of pg_cmfb, setting Magic's DRC style to ``drc(full)`` before
+  ``gds write`` dropped the res_high_po marker layer (RPM) from the GDS, so the resistors
+  would not have extracted as res_high_po. The script no longer sets the style.
 
 Where the design departs from the plan
 --------------------------------------
@@ -702,9 +895,17 @@ Where the design departs from the plan
 * The wake-up bench takes a copy as never off when it draws more than 10 uA before its edge,
   the power-down limit that holds at every corner, where the plan names the power-down limit
   (1 uA at tt). The pull-up is cut by its own gates on off rather than by a device in series.
-* The fully differential version draws 2.42 mW at tt against the 2.2 mW aimed at, because
+* The fully differential version draws 2.41 mW at tt against the 2.2 mW aimed at, because
   each side reuses pg_output at 268 uA; its common-mode loop uses both of the plan's remedies,
   loads that track the tail and an integrating path (see Fully differential version).
+* Its wake-up is 2.52 us at ss_cold and 2.22 us at ss_hot (extracted) against the 2 us aimed
+  at, and its macro 411.5 x 218.04 um against the 0.075 mm2 aimed at.
+* Its first stage's fixed loads, variable loads and replica diode are one array in two rows
+  of 41 fingers, each row its own mirror image, rather than one row, which would be twice the
+  pair's width.
+* Its integrating zero sits 3.9 to 5.5 times under the common-mode crossover, where the plan
+  suggested 0.4 pF with the zero near a decade under; 0.2 pF was taken for a quicker wake-up,
+  nearer the 2 us aimed at, at 68.6 degrees of common-mode margin.
 
 Design failures met on the way
 ------------------------------

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was drawn, by reviewers who saw only th
 requirements and the plan and worked concrete cases through it. Each row below gives the
 failing case, how serious it is, what was changed, and the bench or test that now covers
 it. Rows marked "open" are on the pending list (``signoff/pending``). Rows 29 to 32 are
-those of the fully differential version, whose core is judged on its schematic.
+those of the fully differential version, whose core was judged on its schematic until it was
+drawn (fifth round); its rows now run on the extraction.
 
 .. list-table::
    :header-rows: 1
@@ -302,8 +303,8 @@ version was read against the built cells and the measured figures.
      - serious
      - Each CMFB pole 10 times the common-mode crossover or more, and that crossover at
        half the differential one or below.
-     - ``cm_phase_margin`` row (79.3 degrees or more); ``fd_cmfb_poles`` bench in
-       ``make breakdown``: poles 15.6 times the crossover or more, crossover 0.26 of the
+     - ``cm_phase_margin`` row (68.6 degrees or more, extracted); ``fd_cmfb_poles`` bench
+       in ``make breakdown``: poles 20 times the crossover or more; crossover 0.22 of the
        differential one or less (design notes, Fully differential version)
    * - 31
      - In the fully differential version, loads biased from vbp against a tail on its own
@@ -318,8 +319,8 @@ version was read against the built cells and the measured figures.
      - A differential output stage at 200 uA a side would idle near 134 uA at ss_cold.
      - minor
      - Budget of 220 uA a side at tt. pg_output is reused as it is, at 268 uA a side at tt
-       and 179 uA at ss_cold; the power is 2.42 mW against the 2.2 mW aimed at.
-     - ``thd`` row at every corner (-71.4 dBc at ss_cold) and ``power`` row at tt of
+       and 179 uA at ss_cold; the power is 2.41 mW against the 2.2 mW aimed at.
+     - ``thd`` row at every corner (-65.1 dBc at ss_cold, extracted) and ``power`` row at tt of
        ``signoff/pinion_gain_fd.toml``
 
 Fourth round
@@ -378,3 +379,61 @@ power-down was read against the built cells.
      - en is buffered on vdd by two inverters in pg_bias, and the vdd-side clamps are
        pfet_01v8.
      - ``power_down_corners`` row at every corner
+
+Fifth round
+-----------
+
+After the fully differential version and the power-down were built, the plan for drawing
+the fully differential IP with power-down was read against the built cells. Findings 39 and
+40 concern gain changes during receive, which is not built yet, and are not in this table.
+The last two rows are lesser points of the same reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - With trim held low in power-down, the wake-up is near 6 us at ss_cold and ss_hot: the
+       integrating pair charges 1.2 pF from the error alone, and the start-up from that
+       state already takes 5.7 and 5.5 us there. A floating trim drifts instead.
+     - serious
+     - trim held at vss in power-down (XMclamptrim), the integrating capacitor cut from 1.2
+       to 0.2 pF, and the slow path's PMOS cut from vdd in power-down (XMcutslow); the start
+       from trim low at ss_cold run first.
+     - ``wake_up`` row of ``signoff/pinion_gain_fd.toml`` at every corner (2.52 us at
+       ss_cold, extracted), ``startup`` row (3.41 us at ss_cold), ``cm_phase_margin`` row
+       (68.6 degrees at worst), ``tests/wake_cases.tcl``
+   * - 41
+     - One side's o1 clamp left off does not move power_down, because the loads lift a free
+       o1 to vdd within a microsecond.
+     - serious
+     - The planted fault is trim's power-down hold left out, in the schematic and in the
+       pg_cmfb region script alike.
+     - ``[[fault]] trim_hold_left_out`` fails ``spec:power_down`` (5.49 uA at tt, extracted)
+   * - 42
+     - cmfb_inputs_exchanged patched the schematic alone, so once pg_fd_core is drawn LVS
+       would fail and the rows would run an extraction without the fault.
+     - serious
+     - The same exchange is made in ``layout/cmfb.tcl``, and the entry has
+       ``build = "make layout"``.
+     - ``[[fault]] cmfb_inputs_exchanged`` fails ``spec:output_cm`` on the extraction
+       (984 mV at ff_cold)
+   * - (a)
+     - A capacitance-only extraction leaves the DC point unchanged, so the output
+       common-mode rows cannot see a layout asymmetry.
+     - minor
+     - A test of the project's own compares the extracted capacitance of each mirrored pair
+       of nets within 2% or 2 fF.
+     - ``make symmetry`` (inside ``make test``), ``tests/symmetry_cases.tcl``; every pair
+       within 1 fF (design notes, Floorplan and symmetry)
+   * - (b)
+     - The fully differential macro's area had no budget.
+     - minor
+     - Budget 0.0945 mm2, the single-ended macro's, aim 0.075 mm2.
+     - area figure of ``signoff run signoff/pinion_gain_fd_macro.toml``: under the budget,
+       over the aim

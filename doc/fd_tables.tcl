@@ -11,11 +11,10 @@ namespace eval fd_tables {
     variable end_marker "<!-- end of fd results -->"
 }
 
-# The run and its records, checked to be the schematic of pg_fd_core
+# The run and its records, checked to be on the extracted pg_fd_core
 proc fd_tables::gather {out} {
-    set schematic [file join $out netlists pg_fd_core.schematic.spice]
-    if {![file exists $schematic]} {
-        error "$out has no schematic netlist of pg_fd_core"
+    if {[tables::netlist_kind $out pg_fd_core] ne "extracted"} {
+        error "the pinion_gain_fd run is not on the extracted pg_fd_core"
     }
     set run [tables::read_run [file join $out spec table.md] [file join $out report.json]]
     dict create pinion_gain_fd [dict create \
@@ -136,6 +135,17 @@ proc fd_tables::block {data} {
     lappend rows [line $data "Whole IP from a supply ramp, 100 kHz, 1.6 Vpp differential (dB)" \
         [tables::limit_of $data $config function] [tables::by_corner $records function] f2 \
         [tables::rows_of $data $config function function_tt]]
+
+    lappend rows [line $data "Supply current with en low (uA)" \
+        "[tables::limit_of $data $config power_down] at tt, [tables::limit_of $data $config power_down_corners]" \
+        [tables::by_corner $records power_down_corners] s2 \
+        [tables::rows_of $data $config power_down power_down_corners]]
+    lappend rows [line $data "Wake-up from en, 18 dB code, 1 MHz (us)" \
+        [tables::limit_of $data $config wake_up] [tables::by_corner $records wake_up] s3 \
+        [tables::rows_of $data $config wake_up]]
+    lappend rows [line $data "Off after en toggled in a supply ramp (uA)" \
+        [tables::limit_of $data $config ramp_off] [tables::by_corner $records ramp_off] s2 \
+        [tables::rows_of $data $config ramp_off]]
 
     set text "$start_marker\n"
     append text [tables::markdown_table {Figure Limit tt ss_cold ff_hot ss_hot ff_cold Status} $rows]\n

@@ -429,12 +429,12 @@ proc tables::path {args} {
     file join $::tables::root {*}$args
 }
 
-# The netlist of pg_core that a run simulated: extracted or schematic, from signoff's own copy.
-proc tables::netlist_kind {out} {
-    set extracted [file join $out netlists pg_core.spice]
-    set schematic [file join $out netlists pg_core.schematic.spice]
+# The netlist of a core that a run simulated: extracted or schematic, from signoff's own copy.
+proc tables::netlist_kind {out {cell pg_core}} {
+    set extracted [file join $out netlists $cell.spice]
+    set schematic [file join $out netlists $cell.schematic.spice]
     if {[file exists $extracted] && [file exists $schematic]} {
-        error "$out holds both netlists of pg_core"
+        error "$out holds both netlists of $cell"
     }
     if {[file exists $schematic]} {
         return schematic

@@ -216,4 +216,8 @@ set readme "intro\n$fd_tables::start_marker\nold\n$fd_tables::end_marker\nafter\
 equal fd_tables/block_replaced {fd_tables::replace_block $readme "$fd_tables::start_marker\nnew\n$fd_tables::end_marker"} \
     "intro\n$fd_tables::start_marker\nnew\n$fd_tables::end_marker\nafter\n"
 fails fd_tables/markers_missing {fd_tables::replace_block "intro\n" x} "*lacks the fd results markers"
-fails fd_tables/not_schematic {fd_tables::gather $datasheet_cases} "*no schematic netlist of pg_fd_core"
+fails fd_tables/no_netlist {fd_tables::gather $datasheet_cases} "missing data file*pg_fd_core.spice"
+fails fd_tables/schematic_run {fd_tables::gather [file join $datasheet_cases fd_schematic_run]} \
+    "*not on the extracted pg_fd_core"
+fails fd_tables/unlabelled_netlist {fd_tables::gather [file join $datasheet_cases fd_unlabelled_run]} \
+    "*does not say it is extracted"
