@@ -141,21 +141,12 @@ datasheet:
 unit:
 	tclsh tests/run.tcl
 
-# Every configuration, whole; the last line of each run is its verdict. The fully
-# differential run, the longest, goes alongside the others and its output follows theirs; the
-# target fails when any run fails, after all have ended.
+# Every configuration, whole; the last line of each run is its verdict
 signoff: layout
-	@status=0; \
-	echo "== $(SIGNOFF) run $(FD), alongside the others, into build/signoff_fd.log"; \
-	$(SIGNOFF) run $(FD) > build/signoff_fd.log 2>&1 & fd=$$!; \
-	for config in $(filter-out $(FD),$(CONFIGS)); do \
+	@set -e; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
-	done; \
-	wait $$fd || status=1; \
-	echo "== $(SIGNOFF) run $(FD)"; \
-	cat build/signoff_fd.log; \
-	exit $$status
+	    $(SIGNOFF) run $$config; \
+	done
 
 test: unit layout integrate symmetry signoff
 

@@ -24,6 +24,10 @@ Renable vdd en 1k
 xbias vdd 0 vbn vbp vbt en on off pg_bias
 xcore vdd 0 vbn vbp vbt vcm inp inn outp outn fbp fbn code0 code1 on off pg_fd_core
 
+* KLU, ngspice's other sparse solver, runs the extracted core a quarter to a third faster
+* with the same figures; the noise decks keep the default solver, since KLU breaks .noise
+.options klu
+
 .control
 save i(vsupply) v(outp) v(outn) v(fbp) v(fbn) i(vinjp) i(vinjn)
 op

@@ -39,6 +39,10 @@ Sforcen xbias.vbc bcon force 0 clampswitch
 Sforcep vbp bpon force 0 clampswitch
 
 * Columns: bias supply current, the start-up node kick, the supply, both outputs and vcm
+* KLU, ngspice's other sparse solver, runs the extracted core a quarter to a third faster
+* with the same figures; the noise decks keep the default solver, since KLU breaks .noise
+.options klu
+
 .control
 save i(vsense) v(xbias.kick) v(vdd) v(outp) v(outn) v(vcm)
 tran 20n 40u 0 20n

@@ -20,6 +20,10 @@ Renable vdd en 1k
 xdut vdd 0 vcm inp inn outp outn code0 code1 en pinion_gain_fd
 .include cells/pinion_gain_fd.spice
 
+* KLU, ngspice's other sparse solver, runs the extracted core a quarter to a third faster
+* with the same figures; the noise decks keep the default solver, since KLU breaks .noise
+.options klu
+
 .control
 save i(vsupply) v(outp) v(outn)
 op

@@ -39,6 +39,10 @@ xwoken vdd_woken 0 vcm_woken inp_woken inn_woken outp_woken outn_woken code0_wok
 .include cells/pinion_gain_fd.spice
 
 * Columns: both copies' outputs, the woken copy's en, both supply currents, the woken copy's vcm
+* KLU, ngspice's other sparse solver, runs the extracted core a quarter to a third faster
+* with the same figures; the noise decks keep the default solver, since KLU breaks .noise
+.options klu
+
 .control
 op
 let on_ma = i(vsense_on)*1e3

@@ -809,7 +809,7 @@ left corner at 0, 0; vss and vdd as metal-4 rails up the whole left and right ed
 outn, code0 and code1 on the left edge, inp and outp on the right, vcm on the bottom edge and
 en on the top; every pin with its direction and use; metal 5 obstructed over the core 4 um
 back from each rail. fbp and fbn are tied to outp and outn up the margins. The macro is 411.5
-x 218.04 um, 90,051 um2 by signoff's area figure: under the budget of 94,474 um2 (the
+x 218.04 um, 89,723 um2 by signoff's area figure: under the budget of 94,474 um2 (the
 single-ended macro) and over the 75,000 um2 aimed at. pg_bias sits in the notch between the
 two Miller arrays, so the macro is smaller than the two blocks' outlines added (92,674 um2).
 The core's width is set by its bottom row, the two networks (120.5 um each) and the first

@@ -172,7 +172,7 @@ The run ended SIGNOFF PASS.
 row (8.71 MHz at ss_hot to 17.4 MHz on the extraction, pg_bias as its schematic), and
 `signoff/pinion_gain_fd_macro.toml` checks the macro's LEF and the bandwidth of the extracted
 macro (8.54 MHz at ss_cold to 17.5 MHz); both end SIGNOFF PASS. The macro is 411.5 x 218.04 um
-(90,051 um2, the area figure of its `signoff run`), with pg_fd_core at 85,134 um2: under the
+(89,723 um2, the area figure of its `signoff run`), with pg_fd_core at 85,134 um2: under the
 single-ended macro's 94,474 um2, the budget, and over the 75,000 um2 aimed at
 (`doc/pinion_gain_fd_layout.png`, made by `make layout_png`). `make symmetry` compares the
 extracted capacitance of each mirrored pair of nets in pg_fd_core (design notes, Fully
