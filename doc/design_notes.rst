@@ -628,6 +628,18 @@ a 100 us one in the output common mode, and a 20 us start 0.17 mV off. The ``fd_
 bench reads the output common mode from that point, and ``fd_startup``, which ramps the supply
 from 0 V, settles to within 20 mV of vcm 3.41 us after the ramp at most (ss_cold).
 
+Run time. On the extraction each transient operating point takes about 5 s at tt, and a deck
+that runs ``op`` before its ``ac`` pays it twice, since ngspice redoes it for every analysis.
+The whole fully differential run took about 15 minutes on 8 cores with ngspice's default
+solver, most of it in the 300 runs of the gain, rejection and loop benches and in the five
+wake-up runs of about 4.5 minutes each. Every deck but the two noise decks now runs on KLU
+(``.options klu``), which gave the same figures to five digits in a run of the thd, loop,
+common-mode loop, rejection and startup decks, a quarter to a third faster. The benches are
+listed longest first in the configuration, because signoff starts its runs in that order and
+the wake-up runs, listed late, had left most cores idle at the end. In ``.ci/run`` on a clean
+clone the rows then took 637 s and the two faults 55 s, and the whole of CI 21.7 minutes on
+8 cores.
+
 Noise by block. The first stage is the single-ended one, so its pair gives the same 4.4 nV/rtHz
 at tt; the two networks are uncorrelated and each is referred to half the differential input,
 so they give the single-ended network's figure times 1.41; the tail, the bias and vcm's source

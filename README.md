@@ -187,7 +187,7 @@ single-ended one.
 make layout  # draw pg_core, pg_bias and pg_fd_core in Magic, then both macros and their LEFs, into build/layout/
 make sim     # the whole IP at tt, single-ended and fully differential: function and bandwidth benches, figures printed
 make test    # tests of the project's own measurements and the model, the layout, the OpenROAD integration, the symmetry of pg_fd_core, then signoff run on every configuration
-make datasheet  # fresh runs, then doc/plots/*.png, doc/characteristics.rst and the results above (about 8 minutes on 8 cores with SIM_JOBS=6, and 16 more for the fully differential run on its extraction)
+make datasheet  # fresh runs, then doc/plots/*.png, doc/characteristics.rst and the results above (about 8 minutes on 8 cores with SIM_JOBS=6, and about 12 more for the fully differential run on its extraction)
 ```
 
 `make integrate` alone runs the OpenROAD integration of both macros (the last line of each is its verdict), and
