@@ -63,6 +63,13 @@ proc fd_tables::line {data label limit values style judged {remark ""}} {
         [list [tables::readme_status $judged $remark]]
 }
 
+# A row judged at every corner, its figure printed as signoff gives it for each
+proc fd_tables::corner_line {data records row label style} {
+    set config pinion_gain_fd
+    line $data $label [tables::limit_of $data $config $row] [tables::by_corner $records $row] \
+        $style [tables::rows_of $data $config $row]
+}
+
 proc fd_tables::block {data} {
     variable start_marker
     variable end_marker
@@ -81,12 +88,8 @@ proc fd_tables::block {data} {
         [tables::limit_of $data $config gain_mismatch] [list tt [range_text $samples f3]] f3 \
         [tables::rows_of $data $config gain_mismatch]]
 
-    lappend rows [line $data "-3 dB bandwidth, 18 dB code (MHz)" \
-        [tables::limit_of $data $config bandwidth] [tables::by_corner $records bandwidth] s3 \
-        [tables::rows_of $data $config bandwidth]]
-    lappend rows [line $data "Stretch: the same bandwidth (MHz)" \
-        [tables::limit_of $data $config bandwidth_8mhz] [tables::by_corner $records bandwidth_8mhz] s3 \
-        [tables::rows_of $data $config bandwidth_8mhz]]
+    lappend rows [corner_line $data $records bandwidth "-3 dB bandwidth, 18 dB code (MHz)" s3]
+    lappend rows [corner_line $data $records bandwidth_8mhz "Stretch: the same bandwidth (MHz)" s3]
 
     lappend rows [line $data "Differential phase margin, worst code (deg)" \
         [tables::limit_of $data $config phase_margin] [worst $records phase_margin $codes min] s3 \
@@ -114,9 +117,7 @@ proc fd_tables::block {data} {
         [tables::limit_of $data $config startup] [worst $records startup {{}} max] s3 \
         [tables::rows_of $data $config startup]]
 
-    lappend rows [line $data "Output common mode from vcm at idle (mV)" \
-        [tables::limit_of $data $config output_cm] [tables::by_corner $records output_cm] s2 \
-        [tables::rows_of $data $config output_cm]]
+    lappend rows [corner_line $data $records output_cm "Output common mode from vcm at idle (mV)" s2]
 
     set samples [tables::values_of $records output_cm_mismatch tt {} 1]
     lappend rows [line $data "Output common mode over [llength $samples] mismatch samples at tt, worst (mV)" \
@@ -140,12 +141,8 @@ proc fd_tables::block {data} {
         "[tables::limit_of $data $config power_down] at tt, [tables::limit_of $data $config power_down_corners]" \
         [tables::by_corner $records power_down_corners] s2 \
         [tables::rows_of $data $config power_down power_down_corners]]
-    lappend rows [line $data "Wake-up from en, 18 dB code, 1 MHz (us)" \
-        [tables::limit_of $data $config wake_up] [tables::by_corner $records wake_up] s3 \
-        [tables::rows_of $data $config wake_up]]
-    lappend rows [line $data "Off after en toggled in a supply ramp (uA)" \
-        [tables::limit_of $data $config ramp_off] [tables::by_corner $records ramp_off] s2 \
-        [tables::rows_of $data $config ramp_off]]
+    lappend rows [corner_line $data $records wake_up "Wake-up from en, 18 dB code, 1 MHz (us)" s3]
+    lappend rows [corner_line $data $records ramp_off "Off after en toggled in a supply ramp (uA)" s2]
 
     set text "$start_marker\n"
     append text [tables::markdown_table {Figure Limit tt ss_cold ff_hot ss_hot ff_cold Status} $rows]\n

@@ -287,6 +287,20 @@ proc cmfb::body_bridge {dev x} {
         [expr {max($x, $edge) + 0.085}] [expr {$yc + 0.3}]
 }
 
+# One-finger device of the slow path in the upper channel: body tied to the rail at y, source
+# and drain stripes up to their nets, and the gate taken up a given number of thirds across
+proc cmfb::slow_device {dev y source drain gate thirds} {
+    ring_tie $dev $y
+    set x [stripe $dev 0]
+    stub high $source $x [end_via $dev $source $x]
+    set x [stripe $dev 1]
+    stub high $drain $x [end_via $dev $drain $x]
+    gate_bar $dev
+    lassign [dict get $dev ring] rx1 - rx2 -
+    set x [expr {$rx1 + $thirds * ($rx2 - $rx1) / 3.0}]
+    stub high $gate $x [gate_via $dev $gate $x]
+}
+
 # Ring tie to a rail
 proc cmfb::ring_tie {dev y} {
     lassign [dict get $dev ring] rx1 ry1 rx2 ry2
@@ -667,29 +681,11 @@ proc cmfb::draw {} {
         stub low $net $x [gate_via $fastdiode $net $x]
 
         # Row b: slow load, source on slowtop, body on the vdd rail
-        ring_tie $slowdiode $vdd_y
-        set x [stripe $slowdiode 0]
-        stub high slowtop $x [end_via $slowdiode slowtop $x]
-        set net [dict get $nets slow_drain]
-        set x [stripe $slowdiode 1]
-        stub high $net $x [end_via $slowdiode $net $x]
-        gate_bar $slowdiode
-        lassign [dict get $slowdiode ring] rx1 ry1 rx2 ry2
-        set x [expr {$rx1 + 2.0 * ($rx2 - $rx1) / 3.0}]
-        stub high slowd $x [gate_via $slowdiode slowd $x]
+        slow_device $slowdiode $vdd_y slowtop [dict get $nets slow_drain] slowd 2.0
 
         # Row a: slow pair, body on the upper vss rail
-        ring_tie $slowsense $vss_high
-        set x [stripe $slowsense 0]
-        stub high slowtail $x [end_via $slowsense slowtail $x]
-        set net [dict get $nets slow_drain]
-        set x [stripe $slowsense 1]
-        stub high $net $x [end_via $slowsense $net $x]
-        gate_bar $slowsense
-        lassign [dict get $slowsense ring] rx1 ry1 rx2 ry2
-        set x [expr {$rx1 + ($rx2 - $rx1) / 3.0}]
-        set net [dict get $gates [dict get $nets slow_pair]]
-        stub high $net $x [gate_via $slowsense $net $x]
+        slow_device $slowsense $vss_high slowtail [dict get $nets slow_drain] \
+            [dict get $gates [dict get $nets slow_pair]] 1.0
 
         # vss spine to channel low
         set x [expr {$centre - 5.0}]

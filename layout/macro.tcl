@@ -1,8 +1,22 @@
 # Procedures shared by the macro scripts, which place drawn blocks, bring their pins to the
-# macro's edges and write its abstract. Each script sets out (its build folder), top_cell,
-# origin(CELL) for each block and pins (name to class and use) before it calls them.
+# macro's edges and write its abstract. Each script sets out (its build folder), calls
+# macro::start, and sets origin(CELL) for each block and pins (name to class and use) before
+# it calls the others.
 
 namespace eval macro {}
+
+# The macro's own folder under out, with its blocks read from their GDS. Their generated
+# devices are named by a hash of their parameters, so a device cell that two blocks hold is
+# the same and is read once.
+proc macro::start {cell blocks} {
+    file mkdir [file join $::out $cell]
+    cd [file join $::out $cell]
+    gds noduplicates true
+    foreach block $blocks {
+        gds read ../$block.gds
+    }
+    set ::top_cell $cell
+}
 
 # Port labels of a block, name to centre in its own coordinates, from the .mag file its
 # script left in its folder; the last label of a net that has several
@@ -95,6 +109,22 @@ proc macro::check_outline {x1 y1 x2 y2} {
             error [format "drawn to %.3f um on the %s, past the outline at %.3f um" $drawn $side $limit]
         }
     }
+}
+
+# The outline, which the abstract takes for its size and past which nothing may be drawn,
+# then the macro's GDS and its abstract: pins on their metal, the rest obstructed, and
+# metal5 obstructed between the two edge rails, each rail wide
+proc macro::finish {left bottom right top rail} {
+    check_outline $left $bottom $right $top
+    box values [draw::um $left] [draw::um $bottom] [draw::um $right] [draw::um $top]
+    property FIXED_BBOX [box values]
+
+    select top cell
+    save $::top_cell
+    writeall force
+    gds write ../$::top_cell.gds
+
+    write_lef $::top_cell [expr {$left + $rail}] $bottom [expr {$right - $rail}] $top
 }
 
 proc macro::write_lef {cell x1 y1 x2 y2} {

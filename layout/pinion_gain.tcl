@@ -4,19 +4,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
-file mkdir [file join $out pinion_gain]
-cd [file join $out pinion_gain]
-
-# Both blocks from their GDS. Their generated devices are named by a hash of their
-# parameters, so a device cell that both hold is the same and is read once.
-gds noduplicates true
-gds read ../pg_core.gds
-gds read ../pg_bias.gds
-
 source [file join $root layout draw.tcl]
 source [file join $root layout macro.tcl]
-
-set top_cell pinion_gain
+macro::start pinion_gain {pg_core pg_bias}
 
 # Pins in the schematic's order, with the class and use that the LEF gives them
 set pins {
@@ -224,18 +214,6 @@ foreach net {code0 code1} {
 }
 macro::pin en metal3 [expr {$left + 1.0}] $en_track
 
-# Outline of the macro, which the abstract takes for its size; nothing may be drawn past it
-macro::check_outline $left $bottom $right $top
-box values [draw::um $left] [draw::um $bottom] [draw::um $right] [draw::um $top]
-property FIXED_BBOX [box values]
-
-select top cell
-save pinion_gain
-writeall force
-gds write ../pinion_gain.gds
-
-# Abstract: pins on their metal, the rest obstructed, and metal5 obstructed between the
-# two rails
-macro::write_lef pinion_gain [expr {$left + $rail}] $bottom [expr {$right - $rail}] $top
+macro::finish $left $bottom $right $top $rail
 
 quit -noprompt

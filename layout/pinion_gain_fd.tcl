@@ -4,17 +4,9 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
-file mkdir [file join $out pinion_gain_fd]
-cd [file join $out pinion_gain_fd]
-
-gds noduplicates true
-gds read ../pg_fd_core.gds
-gds read ../pg_bias.gds
-
 source [file join $root layout draw.tcl]
 source [file join $root layout macro.tcl]
-
-set top_cell pinion_gain_fd
+macro::start pinion_gain_fd {pg_fd_core pg_bias}
 
 # Pins in the schematic's order, with the class and use that the LEF gives them
 set pins {
@@ -153,16 +145,6 @@ foreach net {code0 code1} {
 }
 macro::pin en metal3 $en_x [expr {$top - 1.0}]
 
-# Outline of the macro, which the abstract takes for its size; nothing may be drawn past it
-macro::check_outline $left $bottom $right $top
-box values [draw::um $left] [draw::um $bottom] [draw::um $right] [draw::um $top]
-property FIXED_BBOX [box values]
-
-select top cell
-save pinion_gain_fd
-writeall force
-gds write ../pinion_gain_fd.gds
-
-macro::write_lef pinion_gain_fd [expr {$left + $rail}] $bottom [expr {$right - $rail}] $top
+macro::finish $left $bottom $right $top $rail
 
 quit -noprompt

@@ -85,12 +85,18 @@ fails wake/time_goes_back {measure::wake_time {{1e-6 0.9 0.9 0 0} {0 0.9 0.9 0 0
 fails wake/empty {measure::wake_time {} 0.9 $wake_cases::rules} "*two points or more"
 fails wake/rule_missing {measure::wake_time [wake_cases::record $decay] 0.9 {band 0.008}} "*rule tail*"
 
-# End to end: wrdata's ten columns, each vector with its own time
-proc wake_cases::folder {name rows {supply_ma 0.86}} {
+# A run folder of its own, with the operating point's supply current
+proc wake_cases::fresh_folder {name supply_ma} {
     set folder [file join $::work $name]
     file delete -force $folder
     file mkdir $folder
     write_rows [file join $folder op.data] [list [list 0 $supply_ma]]
+    return $folder
+}
+
+# End to end: wrdata's ten columns, each vector with its own time
+proc wake_cases::folder {name rows {supply_ma 0.86}} {
+    set folder [fresh_folder $name $supply_ma]
     write_rows [file join $folder wake_up.data] [lmap row $rows {
         lassign $row t on woken en current
         list $t $on $t $woken $t $en $t $current $t 0.86e-3
@@ -220,10 +226,7 @@ fails wake_fd/common_band_negative {measure::wake_time [wake_cases::fd_record $d
 # End to end: wrdata's sixteen columns, each vector with its own time: both copies' outputs
 # about vcm = 0.9 V, en, both supply currents, vcm
 proc wake_cases::fd_folder {name rows {supply_ma 1.34}} {
-    set folder [file join $::work $name]
-    file delete -force $folder
-    file mkdir $folder
-    write_rows [file join $folder op.data] [list [list 0 $supply_ma]]
+    set folder [fresh_folder $name $supply_ma]
     write_rows [file join $folder wake_up.data] [lmap row $rows {
         lassign $row t on woken en current common
         list $t [expr {0.9 + $on/2.0}] $t [expr {0.9 - $on/2.0}] \
