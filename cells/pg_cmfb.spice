@@ -41,8 +41,8 @@ Xslowdiode slowd slowd slowtop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xslowmirror trim slowd slowtop vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.2 pF, so that a wake-up from trim at vss settles in about 2 us. The zero (250 to 570 kHz)
-* sits four to six times under the common-mode crossover.
+* 0.2 pF, so that a wake-up from trim at vss settles in about 2 us. The zero (245 to 564 kHz)
+* sits 3.9 to 5.5 times under the common-mode crossover.
 Xcslow trim vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * long, for a low gm
 Xtrim cmc trim vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 nf=1
