@@ -698,7 +698,7 @@ trim is held at vss rather than left floating: a floating trim drifts about 0.1 
 every wake-up starts from one state, with the fast path carrying the whole variable load and
 the integrating path charging trim back from the error. With trim at vss the slow pair's
 gates, still near vcm, would pass 0.7 uA at tt from Xslowdiode through Xslowref into the
-clamp, and Xslowmirror as much again (1.42 uA in all at tt on the schematic). XMcutslow takes
+clamp, and Xslowmirror as much again (1.42 uA in all at tt, fd_power_down on the schematic). XMcutslow takes
 the slow path's PMOS off vdd in power-down, and in operation drops 4 to 6 mV.
 
 The wake-up is set by how fast the integrating path brings trim back. With the 1.2 pF of the
@@ -715,8 +715,9 @@ Cslow        start-up, ss_cold and    wake-up, ss_cold and     CM margin, worst 
 0.2 pF       2.71, 1.45               2.28, 2.00               about 70
 ===========  =======================  =======================  ======================
 
-(schematic runs). About 1.1 us of each wake-up is the bias's own start-up. On the extraction
-the rows read:
+(schematic: ``signoff sim signoff/pinion_gain_fd.toml`` with ``--schematic``, the fd_startup,
+fd_wake_up and fd_cmloop benches). On the extraction, in ``signoff run
+signoff/pinion_gain_fd.toml``, the rows read:
 
 * ``power_down``: 0.0137 uA at tt (limit 1 uA, aim 0.1 uA); ``power_down_corners``: 3.34 uA at
   ff_hot at most (limit 10 uA), about twice the single-ended IP's 1.7 uA there, with two

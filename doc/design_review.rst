@@ -406,8 +406,8 @@ The last two rows are lesser points of the same reading.
        to 0.2 pF, and the slow path's PMOS cut from vdd in power-down (XMcutslow); the start
        from trim low at ss_cold run first.
      - ``wake_up`` row of ``signoff/pinion_gain_fd.toml`` at every corner (2.52 us at
-       ss_cold, extracted), ``startup`` row (3.41 us at ss_cold), ``cm_phase_margin`` row
-       (68.6 degrees at worst), ``tests/wake_cases.tcl``
+       ss_cold, extracted), ``startup`` row (3.41 us at ss_cold, extracted),
+       ``cm_phase_margin`` row (68.6 degrees at worst, extracted), ``tests/wake_cases.tcl``
    * - 41
      - One side's o1 clamp left off does not move power_down, because the loads lift a free
        o1 to vdd within a microsecond.
