@@ -634,11 +634,9 @@ The whole fully differential run took about 15 minutes on 8 cores with ngspice's
 solver, most of it in the 300 runs of the gain, rejection and loop benches and in the five
 wake-up runs of about 4.5 minutes each. Every deck but the two noise decks now runs on KLU
 (``.options klu``), which gave the same figures to five digits in a run of the thd, loop,
-common-mode loop, rejection and startup decks, a quarter to a third faster. The benches are
-listed longest first in the configuration, because signoff starts its runs in that order and
-the wake-up runs, listed late, had left most cores idle at the end. In ``.ci/run`` on a clean
-clone the rows then took 637 s and the two faults 55 s, and the whole of CI 21.7 minutes on
-8 cores.
+common-mode loop, rejection and startup decks, a quarter to a third faster. The wake-up row
+stands first in the configuration, because signoff starts its runs in the order of the rows
+that use them, and the wake-up runs, started last, had left most cores idle at the end.
 
 Noise by block. The first stage is the single-ended one, so its pair gives the same 4.4 nV/rtHz
 at tt; the two networks are uncorrelated and each is referred to half the differential input,
